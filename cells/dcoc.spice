@@ -1,0 +1,88 @@
+* Offset cancellation
+
+.subckt dcoc VDD VSS SENSP SENSN INJP INJN FAST EN IBIAS PBIAS
+
+* control inverters
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic sized
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic sized
+XMFSN FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic sized
+XMFSP FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic sized
+
+* integrator resistors
+XRIP SENSP AP VSS sky130_fd_pr__res_high_po w=0.35 l=458 $ 460 kohm, sets the loop corner with C
+XRIN SENSN AN VSS sky130_fd_pr__res_high_po w=0.35 l=458 $ 460 kohm, sets the loop corner with C
+
+* fast settle path
+XMFPN SENSP FAST FP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 kohm, small against 9.2 kohm
+XMFPP SENSP FASTB FP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ conducts at the high common mode
+XMFNN SENSN FAST FN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.6 kohm, small against 9.2 kohm
+XMFNP SENSN FASTB FN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ conducts at the high common mode
+XRFP FP AP VSS sky130_fd_pr__res_high_po w=0.35 l=7.9 $ Ri/50 less the switch
+XRFN FN AN VSS sky130_fd_pr__res_high_po w=0.35 l=7.9 $ Ri/50 less the switch
+
+* integration capacitors
+XCP1 AP GN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+XCP2 AP GN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+XCN1 AN GP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+XCN2 AN GP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+
+* capacitor reset in power-down
+XMSPN AP ENB GN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low leakage, no speed needed
+XMSPP AP EN GN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low leakage, no speed needed
+XMSNN AN ENB GP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low leakage, no speed needed
+XMSNP AN EN GP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low leakage, no speed needed
+
+* input stage
+XMT CS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 20 uA, copy of the PBIAS diode
+XM1 X1 AP CS CS sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ area for offset, low threshold for the 0.35 V input
+XM2 X2 AN CS CS sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ area for offset, low threshold for the 0.35 V input
+XM3 X1 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ long, low gm against the input pair
+XM4 X2 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ long, low gm against the input pair
+XRL1 X1 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
+XRL2 X2 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
+
+* output stage
+XM5 GP X1 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 40 uA, 4x mirror of the load
+XM6 GN X2 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 40 uA, 4x mirror of the load
+XM7 GP DCM VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 40 uA at low saturation voltage
+XM8 GN DCM VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 40 uA at low saturation voltage
+
+* compensation
+XRZP X1 ZP sky130_fd_pr__res_generic_po w=1 l=59 $ 3 kohm, zero past the second pole
+XRZN X2 ZN sky130_fd_pr__res_generic_po w=1 l=59 $ 3 kohm, zero past the second pole
+XCCP ZP GP sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+XCCN ZN GN sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+
+* common-mode sense
+XRSP GP CM VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, light load on the outputs
+XRSN GN CM VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, light load on the outputs
+XCSP GP CM sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the sense pole at the amplifier gate
+XCSN GN CM sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the sense pole at the amplifier gate
+
+* Keep this resistor, the stability bench breaks the common-mode loop across it.
+XRJ CM CMG sky130_fd_pr__res_generic_po w=1 l=2
+
+* common-mode amplifier
+XM9 DDUM CMG CT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm sets the common-mode crossover
+XM10 DCM VREF CT VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gm sets the common-mode crossover
+XM11 CT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 uA, copy of the IBIAS diode
+XM12 DCM DCM VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:4 into the output stage
+XM13 DDUM DDUM VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches XM12
+
+* common-mode reference
+XM16 VREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 10 uA
+XM17 VREF VREF SREF VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ injection device at its density
+XRX SREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40.4 $ 41 kohm, room for the tails and the swing
+
+* power-down clamps
+XMPD DCM EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output sources off
+XMGL GL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output sinks off
+
+* injection pair
+XM18 INJP GP SP VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 2 uA/um at rest
+XM19 INJN GN SN VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 2 uA/um at rest
+XRDG SP SN sky130_fd_pr__res_generic_po w=1 l=160 $ 8 kohm, sets the injection transconductance
+XM20 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 80 uA tail
+XM21 SN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 80 uA tail
+
+.ends dcoc

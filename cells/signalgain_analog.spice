@@ -1,0 +1,31 @@
+* Signalgain analog top
+
+.subckt signalgain_analog VDD VSS INP INN VCTRL OUTP OUTN IBIAS EN FAST
+
+* signal path
+XVGA VDD VSS INP INN VCTRL VP VN IBIAS vga_stage
+XPOST VDD VSS VP VN AP AN IBIAS post_amp
+XBUF VDD VSS AP AN OUTP OUTN IBIAS out_buffer
+
+* offset loop
+XDCOC VDD VSS OUTP OUTN VP VN FAST EN IBIAS PBIAS dcoc
+
+* bias
+XBIAS VDD VSS IBIAS EN PBIAS bias_gen
+
+* estimated wire loads
+CWINP INP VSS 20f
+CWINN INN VSS 20f
+CWVP VP VSS 25f
+CWVN VN VSS 25f
+CWAP AP VSS 20f
+CWAN AN VSS 20f
+CWOUTP OUTP VSS 40f
+CWOUTN OUTN VSS 40f
+CWVCTRL VCTRL VSS 20f
+CWIBIAS IBIAS VSS 60f
+CWPBIAS PBIAS VSS 20f
+CWEN EN VSS 15f
+CWFAST FAST VSS 15f
+
+.ends signalgain_analog

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. A second review of the plan added cases S1 to S3.
+Each finding below is kept with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. The covering runs are the
+benches of the sign-off configuration ``signoff/signalgain.toml``, which CI runs
+at every corner with ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - Minimum gain at 1.2 V control. The stage budgets summed to about -17 dB
+       against the -20 dB limit, and a long steering device left about -4 dB
+       at 85 C.
+     - high
+     - The steering pair is the same low-threshold device as the input pair at
+       twice its width, so it takes the whole tail at a small overdrive.
+     - Row ``gain_min`` of bench ``ac`` at every corner, and bench ``sweep``
+   * - R2
+     - Maximum gain at ss, 1.62 V, 85 C with low resistors, a crossing that the
+       locked corners do not reach.
+     - medium
+     - Nominal maximum gain above 23 dB, with res_generic_po loads whose
+       positive temperature coefficient offsets part of the loss of gm.
+     - Not run yet. The ``ac`` bench at that crossing is a later run, listed in
+       ``signoff/pending`` under ``crossings``.
+   * - R3
+     - Power-down current with CLK running. Registers and a clock buffer
+       clocked in power-down take about 0.94 uA before any analog leakage.
+     - high
+     - CLK passes one glitch-free clock gate at the port, whose enable is EN.
+       No register toggles while EN is low.
+     - Row ``power_down`` of bench ``power``, which runs the clock throughout
+   * - R4
+     - Wake-up at ss, 1.62 V, 85 C. The worst offset is about 210 mV at the
+       outputs, and an early release leaves more than 3 mV.
+     - medium
+     - Release after two synchroniser edges and 15 counted edges. The wake
+       bench drives a 15 mV differential input offset.
+     - Row ``settle`` of bench ``wake`` at every corner
+   * - R5
+     - An undegenerated injection pair needs about 0.5 V of overdrive and
+       drives one OTA output to within 0.11 V of VDD at full correction.
+     - medium
+     - Source-degenerated injection pair with two 80 uA tail sinks, running
+       near 2 uA/um, so the OTA outputs stay near their common mode.
+     - Rows ``settle`` and ``wake_final`` at the slow corners, and ``offset``
+       over 30 samples
+   * - R6
+     - MOS integration capacitors sit in depletion and would push the
+       high-pass corner past 50 kHz at ff, -40 C.
+     - medium
+     - MIM capacitors only, 10 pF per side.
+     - Row ``highpass`` of bench ``ac`` at every corner
+   * - R7
+     - VDD ramps up with EN high and the registers start in any state. A
+       counter stuck past its terminal count could hold FAST high for good.
+     - medium
+     - EN must be low until VDD is valid. FAST and READY are decoded from the
+       counter alone, and every counter state counts up to release.
+     - Not run yet. The sequencer's own bench, which starts from every counter
+       state, is listed in ``signoff/pending`` as ``seq_bench``.
+   * - R8
+     - The res_high_po model makes no noise in ``.noise``, so noise from such
+       loads would read low.
+     - medium
+     - Loads and degeneration are res_generic_po. The res_high_po devices sit
+       only in the integrator, whose noise is filtered at 10 MHz.
+     - Bench ``noise`` prints the input-referred share of both load pairs, and
+       row ``noise_load_counted`` requires the gain stage's to be above zero
+   * - R9
+     - The gain is flat within micro-dB per step below about 0.65 V, so a
+       monotonic check would depend on solver rounding.
+     - medium
+     - The sweep solves each point with tight tolerances and rounds each drop
+       to 0.001 dB.
+     - Row ``monotonic`` of bench ``sweep``, and ``tests/test_sweep.py`` with a
+       curve that rises by 0.002 dB at one step
+   * - R10
+     - At ss, 1.62 V, -40 C the outputs sit near 0.35 V, where an NMOS input
+       pair cannot work.
+     - low
+     - The integrator OTA has a low-threshold PMOS input pair.
+     - Rows ``loop_margin`` and ``settle`` at ss_n40C_1v62
+   * - S1
+     - No sign-off run checks DRC, LVS or the extracted netlist of the drawn
+       blocks, so a swapped steering drain or 2 pF of wiring on a gain stage
+       output would ship.
+     - high
+     - The layout of vga_stage and post_amp will get a configuration of kind
+       analog with DRC, LVS, the planted layout fault, and ``ac`` on the
+       extracted netlists for the gain and bandwidth rows.
+     - Not built yet, listed in ``signoff/pending`` as ``layout_analog``
+   * - S2
+     - The 15 mV 3-sigma input offset is about 100 mV at the gain stage outputs
+       at the highest gm, more than a 100 uA injection tail can steer. The
+       settle row compares the output with its own final value, so a saturated
+       loop would pass.
+     - medium
+     - The injection pair has 160 uA of tail. The wake bench prints the final
+       differential output.
+     - Row ``wake_final`` (within 10 mV) of bench ``wake`` at every corner
+   * - S3
+     - A signal present during fast settle is frozen into the correction at
+       release and decays with the slow loop.
+     - medium
+     - No circuit fix. The port table states that INP and INN must hold their
+       DC level, without signal, from EN until READY rises.
+     - None, a usage rule in the port table

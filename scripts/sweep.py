@@ -1,0 +1,126 @@
+# Gain against control voltage
+
+import argparse
+import os
+import sys
+from decimal import Decimal
+
+import numpy as np
+
+# Accept print rounding of the control voltage up to a thousandth of a step
+STEP_TOLERANCE = 1e-3
+
+
+class InputError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"sweep: {message}", file=sys.stderr, flush=True)
+
+
+def resolve(name):
+    if os.path.isabs(name):
+        return name
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise InputError(f"SIGNOFF_DIR is not set, so the relative name {name} can't be found")
+    return os.path.join(folder, name)
+
+
+def read_sweep(path):
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise InputError(f"can't read {path} ({error.strerror})")
+
+    # Parse control and gain pairs
+    rows = []
+    line_numbers = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise InputError(f"{path} line {number} has {len(fields)} columns, not vctrl and gain_db")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path} line {number} is not numeric: {line.strip()[:60]!r}")
+        if not all(np.isfinite(row)):
+            raise InputError(f"{path} line {number} holds NaN or infinity")
+        rows.append(row)
+        line_numbers.append(number)
+    if not rows:
+        raise InputError(f"{path} holds no data")
+
+    table = np.array(rows)
+    return table[:, 0], table[:, 1], line_numbers
+
+
+def check_steps(path, control, line_numbers):
+    steps = np.diff(control)
+    falling = np.flatnonzero(steps <= 0)
+    if falling.size:
+        raise InputError(f"{path} line {line_numbers[falling[0] + 1]} does not raise the control voltage")
+    nominal = (control[-1] - control[0]) / (control.size - 1)
+    uneven = np.flatnonzero(np.abs(steps - nominal) > STEP_TOLERANCE * nominal)
+    if uneven.size:
+        index = uneven[0]
+        raise InputError(
+            f"{path} line {line_numbers[index + 1]} makes a control step of {steps[index]:.6g} V, "
+            f"not {nominal:.6g} V"
+        )
+    return nominal
+
+
+def at_resolution(value, resolution, decimals):
+    count = int(round(value / resolution))
+    # Print a zero count bare, so that a rise far below the resolution never reads as -0.000
+    if count == 0:
+        return "0"
+    return f"{count * resolution:.{decimals}f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Gain drop at each control step of a sweep.")
+    parser.add_argument("file", help="sweep file, relative to SIGNOFF_DIR unless absolute")
+    parser.add_argument("--resolution", type=float, default=0.001, help="resolution of the drops in dB")
+    parser.add_argument("--points", type=int, default=41, help="control points the deck writes")
+    arguments = parser.parse_args(argv)
+
+    try:
+        resolution = arguments.resolution
+        if not (np.isfinite(resolution) and resolution > 0):
+            raise InputError("--resolution must be positive")
+        if arguments.points < 2:
+            raise InputError("--points must be at least 2")
+        decimals = max(0, -Decimal(str(resolution)).normalize().as_tuple().exponent)
+
+        # Read and check the sweep
+        path = resolve(arguments.file)
+        control, gain, line_numbers = read_sweep(path)
+        if control.size != arguments.points:
+            raise InputError(f"{path} holds {control.size} points, not {arguments.points}")
+        step = check_steps(path, control, line_numbers)
+        progress(f"read {control.size} points from {path}, {control[0]:.6g} V to {control[-1]:.6g} V "
+                 f"in {step * 1e3:.6g} mV steps")
+
+        # Round each drop to the resolution
+        drops = gain[:-1] - gain[1:]
+        counts = np.rint(drops / resolution).astype(int)
+        worst = int(np.argmin(counts))
+        progress(f"{np.count_nonzero(counts <= 0)} of {counts.size} steps show no drop at {resolution:g} dB")
+    except InputError as error:
+        print(f"sweep: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"min_drop_db = {at_resolution(drops[worst], resolution, decimals)}")
+    print(f"range_db = {at_resolution(gain[0] - gain[-1], resolution, decimals)}")
+    print(f"worst_vctrl = {control[worst]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

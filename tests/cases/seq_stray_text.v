@@ -1,0 +1,7 @@
+module seq_stray(A, Y);
+  input A;
+  wire A;
+  output Y;
+  wire Y;
+  sky130_fd_sc_hd__inv_1 _1_ (.A(A), .Y(Y)); #3 ?!
+endmodule

@@ -1,0 +1,10 @@
+module seq_unknown(A, Y);
+  input A;
+  wire A;
+  output Y;
+  wire Y;
+  sky130_fd_sc_hd__inv_99 _1_ (
+    .A(A),
+    .Y(Y)
+  );
+endmodule
