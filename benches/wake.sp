@@ -3,6 +3,10 @@ Signalgain wake-up
 .include $ROOT/cells/signalgain_analog.spice
 .include $ROOT/cells/signalgain.spice
 
+* Use Gear integration, as the trapezoidal rule loses the state of the
+* kit's flip-flops at clock edges.
+.options method=gear
+
 * supplies and bias
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}

@@ -12,8 +12,7 @@ module wake_seq (
     logic [3:0] count;
 
     // Gate the clock at the port
-    // The gate stays closed in power-down and after release, so no register
-    // toggles then. The kit's latch-based cell keeps GCLK free of glitches.
+    // GATE is low in power-down and after release, so no register toggles then.
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK (CLK),
         .GATE(EN & FAST),
@@ -28,8 +27,10 @@ module wake_seq (
 
     // Count to release and hold there
     always_ff @(posedge gated_clock or negedge EN) begin
-        if (!EN)                         count <= 4'd0;
-        else if (sync[1] && count != 4'd15) count <= count + 4'd1;
+        if (!EN)
+            count <= 4'd0;
+        else if (sync[1] && count != 4'd15)
+            count <= count + 4'd1;
     end
 
     // Decode from the counter alone
