@@ -75,8 +75,9 @@ at every corner with ``make test``.
      - medium
      - Loads and degeneration are res_generic_po. The res_high_po devices sit
        only in the integrator, whose noise is filtered at 10 MHz.
-     - Bench ``noise`` prints the input-referred share of both load pairs, and
-       row ``noise_load_counted`` requires the gain stage's to be above zero
+     - Bench ``noise`` prints the input-referred share of every resistor group,
+       and row ``noise_load_counted`` requires the gain stage loads' share to
+       be above 0.1 nV/rtHz
    * - R9
      - The gain is flat within micro-dB per step below about 0.65 V, so a
        monotonic check would depend on solver rounding.
@@ -115,4 +116,6 @@ at every corner with ``make test``.
      - medium
      - No circuit fix. The port table states that INP and INN must hold their
        DC level, without signal, from EN until READY rises.
-     - None, a usage rule in the port table
+     - A scratch run of the wake bench at tt_027C_1v80 with a tone of 400 mVpp
+       at the output until release left 7.5 mV of error 2 us after EN. The
+       rule stands in the README's port table. No row checks it.

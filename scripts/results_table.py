@@ -1,0 +1,37 @@
+# Results table of a sign-off run
+
+import csv
+import sys
+
+CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_n40C_1v62", "ff_n40C_1v98"]
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/signalgain/spec/values.csv"
+    rows = {}
+    units = {}
+    sources = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            rows.setdefault(record["row"], {}).setdefault(record["where"], []).append(float(record["value"]))
+            units[record["row"]] = record["unit"]
+            sources.setdefault(record["row"], set()).add(record["netlist"])
+    if not rows:
+        sys.exit(f"results_table: no figures in {path}")
+
+    # Print one line per row, one column per corner
+    print("| Row | Unit | " + " | ".join(CORNERS) + " | Source |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name, values in rows.items():
+        cells = []
+        for corner in CORNERS:
+            found = [value for where, group in values.items() if where.startswith(corner) for value in group]
+            if len(found) > 1:
+                cells.append(f"{min(found):.4g} to {max(found):.4g}")
+            else:
+                cells.append(f"{found[0]:.4g}" if found else "")
+        print(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {', '.join(sorted(sources[name]))} |")
+
+
+if __name__ == "__main__":
+    main()
