@@ -63,7 +63,7 @@ XCSP GP CM sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the sense pole
 XCSN GN CM sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, cancels the sense pole at the amplifier gate
 
 * Keep this resistor. The stability bench breaks the common-mode loop across it.
-XRJ CM CMG sky130_fd_pr__res_generic_po w=1 l=2
+XRJ CM CMG sky130_fd_pr__res_generic_po w=1 l=2 $ 100 ohm, nothing against the 1 Mohm sense
 
 * common-mode amplifier
 XM9 DDUM CMG CT1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low overdrive, headroom for the tails

@@ -116,6 +116,7 @@ at every corner with ``make test``.
      - medium
      - No circuit fix. The port table states that INP and INN must hold their
        DC level, without signal, from EN until READY rises.
-     - A scratch run of the wake bench at tt_027C_1v80 with a tone of 400 mVpp
-       at the output until release left 7.5 mV of error 2 us after EN. The
-       rule stands in the README's port table. No row checks it.
+     - A scratch run of the wake bench on the schematic at tt_027C_1v80,
+       with a tone of 400 mVpp at the output until release, left 7.5 mV of
+       error 2 us after EN against the value at 12 us. The rule stands in the
+       README's port table. No row checks it.

@@ -1,38 +1,22 @@
 # Third-harmonic distortion of a transient
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
+from bench_files import InputError, read_lines, resolve
+
 # Linear resampling of a coarser record adds errors near -50 dBc, so such a record is refused
 MIN_RAW_POINTS_PER_PERIOD = 100
-
-
-class InputError(Exception):
-    pass
 
 
 def progress(message):
     print(f"hd3: {message}", file=sys.stderr, flush=True)
 
 
-def resolve(name):
-    if os.path.isabs(name):
-        return name
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise InputError(f"SIGNOFF_DIR is not set, so the relative name {name} can't be found")
-    return os.path.join(folder, name)
-
-
 def read_wrdata(path, vector):
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise InputError(f"can't read {path} ({error.strerror})")
+    lines = read_lines(path)
 
     # Parse numeric rows
     rows = []

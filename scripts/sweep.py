@@ -1,39 +1,23 @@
 # Gain against control voltage
 
 import argparse
-import os
 import sys
 from decimal import Decimal
 
 import numpy as np
 
+from bench_files import InputError, read_lines, resolve
+
 # Accept print rounding of the control voltage up to a thousandth of a step
 STEP_TOLERANCE = 1e-3
-
-
-class InputError(Exception):
-    pass
 
 
 def progress(message):
     print(f"sweep: {message}", file=sys.stderr, flush=True)
 
 
-def resolve(name):
-    if os.path.isabs(name):
-        return name
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise InputError(f"SIGNOFF_DIR is not set, so the relative name {name} can't be found")
-    return os.path.join(folder, name)
-
-
 def read_sweep(path):
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise InputError(f"can't read {path} ({error.strerror})")
+    lines = read_lines(path)
 
     # Parse control and gain pairs
     rows = []

@@ -16,5 +16,7 @@ Fix
 
 The ``wake`` and ``power`` benches, which run the synthesised sequencer, set
 ``.options method=gear``. A tighter ``reltol`` or a 0.1 ns maximum step also
-cured it, at a higher run time. With Gear integration the release time is 1.60
-to 1.70 us over eleven phases of EN at tt, ss and ff.
+cured it, at a higher run time. With Gear integration a scratch run of the
+synthesised netlist (schematic, eleven phases of EN against CLK) released FAST
+1.60 to 1.70 us after EN at tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62 and
+ff_n40C_1v98.

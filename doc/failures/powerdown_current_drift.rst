@@ -11,12 +11,14 @@ Cause
 When the sinks turn off, the followers keep a weak subthreshold current that
 charges the 2 pF loads from the active common mode towards VDD minus a
 threshold. That current decays over about 10 us (1.7 uA after 1 us, 0.46 uA
-after 4 us, 0.06 uA after 9 us at tt), and the bench averaged it from 1.5 us
+after 4 us, 0.06 uA after 9 us in a scratch transient of the schematic at
+tt_027C_1v80), and the bench averaged it from 1.5 us
 after EN fell.
 
 Fix
 ---
 
 The bench now averages the supply current over 20 whole clock periods that
-start 20 us after EN falls, with CLK running throughout. It reads 0.126 uA at
-tt_027C_1v80, most of it in the clock gate's input stage.
+start 20 us after EN falls, with CLK running throughout. The ``power`` bench then reads
+0.126 uA on the schematic at tt_027C_1v80, most of it in the clock gate's input
+stage.

@@ -15,7 +15,7 @@ Signalgain is a SKY130 hard macro for the baseband of a radio receiver. It is a 
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet). They were made by the sign-off run `signoff run signoff/signalgain.toml` that `make test` starts, run on 2026-12-22 on this revision. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py`. The offset row is the 3-sigma range about the mean of 30 mismatch samples at the typical corner, and the power rows are specified at the typical corner only.
+Every figure below is from the schematic (transistors with junction areas, and plain capacitors for the estimated wire loads between blocks, as no layout is drawn yet). They were made by the sign-off run `signoff run signoff/signalgain.toml` that `make test` starts, run on 2026-12-22 on this revision. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py`. The offset row is the 3-sigma range about the mean of 30 mismatch samples at the typical corner, and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The model rows (`model_high`, `model_low`) and the sequencer's bench and flow ro
 | CLK | in | 10 MHz from the system |
 | READY | out | high once the offset loop is released, 1.6 to 1.7 us after EN rises |
 
-The source must hold INP and INN at their DC level, without signal, from the rise of EN until READY rises. During fast settle the offset loop follows in-band signals, and whatever correction it holds at release decays only with the slow loop's 8 us time constant. A 400 mVpp output tone held until release left 7.5 mV of error 2 us after EN in a scratch run at tt_027C_1v80.
+The source must hold INP and INN at their DC level, without signal, from the rise of EN until READY rises. During fast settle the offset loop follows in-band signals, and whatever correction it holds at release decays only with the slow loop's 8 us time constant. A 400 mVpp output tone held until release left 7.5 mV of error 2 us after EN, against its value at 12 us, in a scratch run of the wake bench on the schematic at tt_027C_1v80.
 
 ## Using the project
 
@@ -85,7 +85,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the sequencer and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores it took CITIME.
+`make typical` synthesises the sequencer and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` took 79 s of wall time on 2026-12-22, of which `signoff run` took about 70 s.
 
 ## Layout of the sources
 
