@@ -7,11 +7,11 @@ The first cut of the offset loop gave a high-pass corner of 13.7 kHz in the
 Cause
 -----
 
-The injection pair had been sized from the planned forward gain, a 0.8 kohm load
-at the gain stage outputs times 3.6 for the post amplifier and the follower. The
-transistor path from those nodes to OUTP/OUTN gives about 0.7 of that product,
-because the injection pair's own drains and the post amplifier's input load the
-nodes and the follower's body effect lowers its gain.
+The corner is the loop's crossover, G R1 A2 A3 / (2 pi Ri C), and the injection
+pair had been sized for the planned product G R1 A2 A3 = 0.6. On the transistors
+the product came out at about 0.7 of that, as the ratio of the corners shows.
+Its split between the injection transconductance and the forward path was not
+measured.
 
 Fix
 ---
