@@ -127,6 +127,11 @@ foreach fast 0 1
   settype notype dmdb dmph cmdb cmph
   let dmsign = real(tdm[0])
   let cmsign = real(tcm[0])
+  * Preset the crossovers, so a measure that finds none leaves zero.
+  let dmugf = 0
+  let dmcross = 0
+  let cmugf = 0
+  let cmcross = 0
   meas ac dmugf when dmdb=0 fall=last
   meas ac dmcross find dmph when dmdb=0 fall=last
   meas ac cmugf when cmdb=0 fall=last
@@ -139,27 +144,36 @@ foreach fast 0 1
   echo "$mode offset loop $&dmlow dB at 10 mHz, crossover $&dmkhz kHz, margin $&dmpm deg"
   echo "$mode common-mode loop $&cmlow dB at 10 mHz, crossover $&cmugf Hz, margin $&cmpm deg"
 
-  * Print no margin for a loop that is positive feedback at low frequency.
-  if dmsign > 0
-    if $fast = 1
-      echo "fast_pm_deg = $&dmpm"
-      echo "fast_ugf_khz = $&dmkhz"
+  * Print no margin for a loop with no crossover or with positive feedback at low frequency.
+  if dmugf <= 0
+    echo "error: $mode offset loop has no crossover"
+  else
+    if dmsign > 0
+      if $fast = 1
+        echo "fast_pm_deg = $&dmpm"
+        echo "fast_ugf_khz = $&dmkhz"
+      else
+        echo "loop_pm_deg = $&dmpm"
+        echo "loop_ugf_khz = $&dmkhz"
+      end
     else
-      echo "loop_pm_deg = $&dmpm"
-      echo "loop_ugf_khz = $&dmkhz"
+      echo "error: $mode offset loop is positive feedback at low frequency"
     end
-  else
-    echo "error: $mode offset loop is positive feedback at low frequency"
   end
-  if cmsign > 0
-    if cmpm < $cmfbpm
-      set cmfbpm = "$&cmpm"
-      let cmmhz = cmugf / 1meg
-      set cmfbugf = "$&cmmhz"
-    end
-  else
-    echo "error: $mode common-mode loop is positive feedback at low frequency"
+  if cmugf <= 0
+    echo "error: $mode common-mode loop has no crossover"
     set cmfbok = 0
+  else
+    if cmsign > 0
+      if cmpm < $cmfbpm
+        set cmfbpm = "$&cmpm"
+        let cmmhz = cmugf / 1meg
+        set cmfbugf = "$&cmmhz"
+      end
+    else
+      echo "error: $mode common-mode loop is positive feedback at low frequency"
+      set cmfbok = 0
+    end
   end
 end
 

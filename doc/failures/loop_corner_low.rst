@@ -17,6 +17,6 @@ Fix
 ---
 
 The degeneration resistor between the injection sources was cut from 8 kohm to
-4.8 kohm, raising the injection transconductance to about 0.29 mS. The ``ac``
+4.8 kohm, raising the injection transconductance. The ``ac``
 bench now reads 18.8 to 25.0 kHz over the four corners in the sign-off run of
 2026-12-22 on the schematic.

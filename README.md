@@ -66,11 +66,11 @@ The model rows (`model_high`, `model_low`) and the sequencer's bench and flow ro
 | VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog blocks and wake_seq |
 | INP, INN | in | differential input at 0.9 V common mode, from the driving stage |
 | VCTRL | in | gain control, 0.2 V for maximum gain to 1.2 V for minimum gain |
-| OUTP, OUTN | out | to the ADC, 2 pF per side; the common mode follows VDD and the corner, from about 0.35 V (ss, 1.62 V) to 0.9 V (ff, 1.98 V) |
+| OUTP, OUTN | out | to the ADC, 2 pF per side; the common mode follows VDD and the corner, from about 0.35 V (ss, 1.62 V) to 0.9 V (ff, 1.98 V) in scratch operating points of the schematic |
 | IBIAS | in | 20 uA sunk into an NMOS diode; it comes from the system's reference, so it is not part of the supply figures |
 | EN | in | high enables; low powers every block down, stops the clock and resets wake_seq; must be low until VDD is valid |
 | CLK | in | 10 MHz from the system |
-| READY | out | high once the offset loop is released, 1.6 to 1.7 us after EN rises |
+| READY | out | high once the offset loop is released, 1.6 to 1.7 us after EN rises over every phase of EN against CLK (scratch runs of the synthesised netlist, schematic; the wake bench reads 1.64 us) |
 
 The source must hold INP and INN at their DC level, without signal, from the rise of EN until READY rises. During fast settle the offset loop follows in-band signals, and whatever correction it holds at release decays only with the slow loop's 8 us time constant. A 400 mVpp output tone held until release left 7.5 mV of error 2 us after EN, against its value at 12 us, in a scratch run of the wake bench on the schematic at tt_027C_1v80.
 
