@@ -3,12 +3,14 @@
 PYTHON ?= python3
 CONFIG := signoff/signalgain.toml
 CORNER ?= tt_027C_1v80
-BENCHES := ac sweep hd3 noise offset stability wake power
+BENCHES := ac sweep hd3 noise offset stability headroom wake power
 SEQ := build/wake_seq
+LAYOUTS := vga_stage post_amp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all seq typical unit signoff test clean
+.PHONY: all seq layout typical crossings unit signoff test clean
 
-all: seq
+all: seq layout
 
 # Synthesise the sequencer
 seq: $(SEQ)/wake_seq.spice
@@ -20,16 +22,31 @@ $(SEQ)/wake_seq.v: rtl/wake_seq.sv synth/wake_seq.tcl
 $(SEQ)/wake_seq.spice: $(SEQ)/wake_seq.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
+# Draw the core blocks
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
+
 # Run every bench at one corner
-typical: seq
+typical: seq layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# Run the shortest benches at the crossings, outside CI
+CROSSINGS := ss_n40C_1v98_low,ss_n40C_1v62_low,ff_085C_1v62_low,ss_085C_1v62_low,ff_n40C_1v98_high
+crossings: seq layout
+	signoff sim benches/crossings.toml ac stability headroom hd3 noise sweep wake \
+		--corner $(CROSSINGS) -j 4 --out build/crossings
 
 # Test the project's own scripts
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration
-signoff: seq
+signoff: seq layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items in signoff/pending:"; cat signoff/pending

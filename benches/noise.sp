@@ -31,22 +31,9 @@ setplot noise1
 let noise_nv = mean(inoise_spectrum) * 1e9
 echo "noise_nv = $&noise_nv"
 
-* input-referred share of every resistor, in pairs and groups
-let gain = mean(onoise_spectrum) / mean(inoise_spectrum)
-let rload_vga_nv = sqrt(mean(onoise_r.x1.xvga.xrlp.rsky130_fd_pr__res_generic_po)^2 + mean(onoise_r.x1.xvga.xrln.rsky130_fd_pr__res_generic_po)^2) / gain * 1e9
-let rload_post_nv = sqrt(mean(onoise_r.x1.xpost.xrlp.rsky130_fd_pr__res_generic_po)^2 + mean(onoise_r.x1.xpost.xrln.rsky130_fd_pr__res_generic_po)^2) / gain * 1e9
-let rdegen_nv = mean(onoise_r.x1.xdcoc.xrdg.rsky130_fd_pr__res_generic_po) / gain * 1e9
-let rcomp_nv = sqrt(mean(onoise_r.x1.xdcoc.xrzp.rsky130_fd_pr__res_generic_po)^2 + mean(onoise_r.x1.xdcoc.xrzn.rsky130_fd_pr__res_generic_po)^2 + mean(onoise_r.x1.xdcoc.xrj.rsky130_fd_pr__res_generic_po)^2) / gain * 1e9
-let rint_nv = sqrt(mean(onoise_r.x1.xdcoc.xrip.rbody)^2 + mean(onoise_r.x1.xdcoc.xrip.rhead)^2 + mean(onoise_r.x1.xdcoc.xrin.rbody)^2 + mean(onoise_r.x1.xdcoc.xrin.rhead)^2) / gain * 1e9
-let rfast_nv = sqrt(mean(onoise_r.x1.xdcoc.xrfp.rbody)^2 + mean(onoise_r.x1.xdcoc.xrfp.rhead)^2 + mean(onoise_r.x1.xdcoc.xrfn.rbody)^2 + mean(onoise_r.x1.xdcoc.xrfn.rhead)^2) / gain * 1e9
-let rota_nv = sqrt(mean(onoise_r.x1.xdcoc.xrl1.rbody)^2 + mean(onoise_r.x1.xdcoc.xrl2.rbody)^2 + mean(onoise_r.x1.xdcoc.xrsp.rbody)^2 + mean(onoise_r.x1.xdcoc.xrsn.rbody)^2 + mean(onoise_r.x1.xdcoc.xrdc.rbody)^2 + mean(onoise_r.x1.xdcoc.xrx.rbody)^2) / gain * 1e9
-echo "rload_vga_nv = $&rload_vga_nv"
-echo "rload_post_nv = $&rload_post_nv"
-echo "rdegen_nv = $&rdegen_nv"
-echo "rcomp_nv = $&rcomp_nv"
-echo "rint_nv = $&rint_nv"
-echo "rfast_nv = $&rfast_nv"
-echo "rota_nv = $&rota_nv"
+* keep every device's share for the resistor groups
+set filetype=ascii
+write noise_parts.raw all
 .endc
 
 .end

@@ -3,9 +3,13 @@ Signalgain supply power
 .include $ROOT/cells/signalgain_analog.spice
 .include $ROOT/cells/signalgain.spice
 
-* Use Gear integration, as the trapezoidal rule loses the state of the
-* kit's flip-flops at clock edges.
-.options method=gear
+* Use Gear integration and a tight tolerance. The kit's flip-flops have almost no
+* capacitance on their storage nodes, and with the defaults the count depended on
+* the time step.
+.param maxstep=5n tol=1e-4
+.csparam maxstep={maxstep}
+.csparam vsupply={vdd}
+.options method=gear reltol={tol}
 
 * supplies and bias, IBIAS from its own source
 Vdd vdd 0 {vdd}
@@ -32,8 +36,26 @@ Cln outn 0 2p
 
 .control
 set num_threads=1
-save vdd vdd#branch ready
-tran 1n 26.5u 0 5n
+save vdd vdd#branch ready x1.fast x1.xseq.count_0_ x1.xseq.count_1_ x1.xseq.count_2_ x1.xseq.count_3_
+tran 1n 26.5u 0 $&maxstep
+
+* log the count before each clock edge
+let half = vsupply / 2
+let count_start = 0.4u
+let count_stop = 3u
+source $ROOT/benches/count_sequence.ngs
+
+* Preset the release edges, so a measure that finds none leaves zero.
+let fast_fall = 0
+let ready_rise = 0
+meas tran fast_fall when v(x1.fast)=half fall=1
+meas tran ready_rise when v(ready)=half rise=1
+if fast_fall gt 0 and ready_rise gt 0
+  let release_us = (fast_fall - 0.5005u) * 1e6
+  echo "release_us = $&release_us"
+else
+  echo "error: FAST has not fallen or READY has not risen"
+end
 
 * average over whole clock periods
 let supply = -i(vdd)

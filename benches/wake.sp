@@ -3,9 +3,13 @@ Signalgain wake-up
 .include $ROOT/cells/signalgain_analog.spice
 .include $ROOT/cells/signalgain.spice
 
-* Use Gear integration, as the trapezoidal rule loses the state of the
-* kit's flip-flops at clock edges.
-.options method=gear
+* Use Gear integration and a tight tolerance. The kit's flip-flops have almost no
+* capacitance on their storage nodes, and with the defaults the count depended on
+* the time step.
+.param maxstep=2n tol=1e-4
+.csparam maxstep={maxstep}
+.csparam vsupply={vdd}
+.options method=gear reltol={tol}
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -30,26 +34,41 @@ Cln outn 0 2p
 
 .control
 set num_threads=1
-save outp outn ready x1.fast
-tran 1n 32.5u 0 2n
+save outp outn ready x1.fast x1.xseq.count_0_ x1.xseq.count_1_ x1.xseq.count_2_ x1.xseq.count_3_
+tran 1n 32.5u 0 $&maxstep
+
+* log the count before each clock edge
+let half = vsupply / 2
+let count_start = 0.9u
+let count_stop = 3.5u
+source $ROOT/benches/count_sequence.ngs
 
 * settling against the final value
 let outd = v(outp) - v(outn)
 meas tran final avg outd from=30.9u to=31.0u
 let error = abs(outd - final)
 meas tran worst max error from=3.014u to=31.0u
-meas tran release when v(x1.fast)=0.9 fall=1
 let settle_mv = worst * 1000
 let final_mv = final * 1000
-let release_us = (release - 1.0135u) * 1e6
 echo "settle_mv = $&settle_mv"
 echo "final_mv = $&final_mv"
-echo "release_us = $&release_us"
 
-* gain of the tone
-meas tran swing pp outd from=32.0u to=32.5u
-let gain_db = 20 * log10(swing / 4m)
-echo "gain_db = $&gain_db"
+* Preset the release edges, so a measure that finds none leaves zero.
+let fast_fall = 0
+let ready_rise = 0
+meas tran fast_fall when v(x1.fast)=half fall=1
+meas tran ready_rise when v(ready)=half rise=1
+
+* Print the release and the gain only once the loop is released.
+if fast_fall gt 0 and ready_rise gt 0
+  let release_us = (fast_fall - 1.0135u) * 1e6
+  echo "release_us = $&release_us"
+  meas tran swing pp outd from=32.0u to=32.5u
+  let gain_db = 20 * log10(swing / 4m)
+  echo "gain_db = $&gain_db"
+else
+  echo "error: FAST has not fallen or READY has not risen"
+end
 .endc
 
 .end

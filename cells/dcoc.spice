@@ -47,8 +47,8 @@ XRL2 X2 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first 
 * output stage
 XM5 GP X1 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 40 uA, 4x mirror of the load
 XM6 GN X2 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 40 uA, 4x mirror of the load
-XM7 GP DCM VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 40 uA at low saturation voltage
-XM8 GN DCM VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 40 uA at low saturation voltage
+XM7 GP DCM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 40 uA at low saturation voltage, low VT as XM13
+XM8 GN DCM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 40 uA at low saturation voltage
 
 * compensation
 XRZP X1 ZP sky130_fd_pr__res_generic_po w=1 l=59 $ 3 kohm, zero past the second pole
@@ -71,8 +71,8 @@ XM10 DCM VREF CT2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 p
 XRDC CT1 CT2 VSS sky130_fd_pr__res_high_po w=0.35 l=39.4 $ 40 kohm, lowers the gm and sets the common-mode crossover
 XM11 CT1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, half copy of the IBIAS diode
 XM12 CT2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA, half copy of the IBIAS diode
-XM13 DCM DCM VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:4 into the output stage
-XM14 DDUM DDUM VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches XM13
+XM13 DCM DCM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:4 into the output stage, low VT keeps XM9 and XM10 saturated at ss, 1.62 V
+XM14 DDUM DDUM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matches XM13
 
 * Set the output common mode 0.4 V above one injection gate-source voltage, so the
 * tails keep their headroom at full correction.

@@ -13,13 +13,15 @@ XDCOC VDD VSS OUTP OUTN VP VN FAST EN IBIAS PBIAS dcoc
 * bias
 XBIAS VDD VSS IBIAS EN PBIAS bias_gen
 
-* estimated wire loads
+* estimated loads of the undrawn top-level routing
+* VP, VN, AP and AN keep only the run between the drawn blocks, since the
+* extracted vga_stage and post_amp carry their own wiring.
 CWINP INP VSS 20f
 CWINN INN VSS 20f
-CWVP VP VSS 25f
-CWVN VN VSS 25f
-CWAP AP VSS 20f
-CWAN AN VSS 20f
+CWVP VP VSS 10f
+CWVN VN VSS 10f
+CWAP AP VSS 10f
+CWAN AN VSS 10f
 CWOUTP OUTP VSS 40f
 CWOUTN OUTN VSS 40f
 CWVCTRL VCTRL VSS 20f

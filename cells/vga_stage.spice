@@ -14,7 +14,7 @@ XM4 OUTN VCTRL TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.15 nf=40 ad=29 as=
 XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ 0.8 mA, 0.1 V saturation voltage at ss, -40 C
 
 * loads
-RLP VDD OUTP sky130_fd_pr__res_generic_po w=2 l=33 $ 0.8 kohm, sets 14.5 dB with the pair's gm
-RLN VDD OUTN sky130_fd_pr__res_generic_po w=2 l=33 $ matches RLP
+XRLP VDD OUTP sky130_fd_pr__res_generic_po w=2 l=41 $ 1 kohm, keeps 1 dB of gain margin at ff, 85 C, 1.62 V
+XRLN VDD OUTN sky130_fd_pr__res_generic_po w=2 l=41 $ matches XRLP
 
 .ends vga_stage

@@ -1,0 +1,148 @@
+# Headroom script tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "headroom.py"
+CASES = ROOT / "tests" / "cases"
+HEADER = " BSIM4v5: Berkeley Short Channel IGFET Model-4"
+
+
+def run(*arguments):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), *map(str, arguments)],
+        capture_output=True, text=True, env=environment, cwd=ROOT,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def table(devices):
+    # Lay out devices as the simulator's show command does
+    rows = {"device": [], "model": [], "id": [], "vds": [], "vdsat": []}
+    for name, current, vds, vdsat in devices:
+        rows["device"].append(f"m.{name}.msky1")
+        rows["model"].append(f"{name}:nshort_")
+        rows["id"].append(f"{current:g}")
+        rows["vds"].append(f"{vds:g}")
+        rows["vdsat"].append(f"{vdsat:g}")
+    lines = [HEADER] + [f"{key:>11} " + " ".join(f"{value:>21}" for value in values) for key, values in rows.items()]
+    return "\n".join(lines) + "\n\n"
+
+
+def write_points(path, points):
+    text = ""
+    for control, common, devices in points:
+        text += f"point {control} {common}\n" + table(devices)
+    path.write_text(text)
+    return path
+
+
+# A tail 100 mV above its saturation voltage, a pair far from triode
+HEALTHY = [
+    ("x1.xvga.xmt", 7e-4, 0.30, 0.10),
+    ("x1.xvga.xm1", 3.5e-4, 0.90, 0.06),
+]
+
+
+def test_real_table_at_a_slow_corner():
+    result, figures = run(CASES / "headroom_two_points.txt")
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["headroom_mv"] - 83.36) < 0.01
+    assert "x1.xdcoc.xm1" in result.stderr
+
+
+def test_margin_is_vds_less_vdsat(tmp_path):
+    path = write_points(tmp_path / "one.txt", [(0.2, 0.9, HEALTHY)])
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["headroom_mv"] == 200.0
+    assert figures["cm_in_low_v"] == 0.9 and figures["cm_in_high_v"] == 0.9
+
+
+def test_extracted_device_with_swapped_terminals(tmp_path):
+    devices = [("x1.xpost.x41", 9.5e-5, -0.25, 0.10)] + HEALTHY
+    result, figures = run(write_points(tmp_path / "swapped.txt", [(0.2, 0.9, devices)]))
+    assert result.returncode == 0, result.stderr
+    assert figures["headroom_mv"] == 150.0
+
+
+def test_triode_device_reads_negative(tmp_path):
+    devices = HEALTHY + [("x1.xdcoc.xm10", 1e-5, 0.07, 0.12)]
+    result, figures = run(write_points(tmp_path / "triode.txt", [(0.2, 0.9, devices)]))
+    assert result.returncode == 0, result.stderr
+    assert figures["headroom_mv"] == -50.0
+    assert "cm_in_low_v" not in figures
+
+
+def test_worst_device_wins_in_both_orders(tmp_path):
+    tight = ("x1.xpost.xmt", 7e-4, 0.18, 0.10)
+    for devices in ([tight] + HEALTHY, HEALTHY + [tight]):
+        result, figures = run(write_points(tmp_path / "order.txt", [(0.2, 0.9, devices)]))
+        assert result.returncode == 0, result.stderr
+        assert figures["headroom_mv"] == 80.0
+
+
+def test_worst_control_end_wins_in_both_orders(tmp_path):
+    tight = HEALTHY[:1] + [("x1.xpost.xmt", 7e-4, 0.16, 0.10)]
+    for points in ([(0.2, 0.9, HEALTHY), (1.2, 0.9, tight)], [(0.2, 0.9, tight), (1.2, 0.9, HEALTHY)]):
+        result, figures = run(write_points(tmp_path / "ends.txt", points))
+        assert result.returncode == 0, result.stderr
+        assert figures["headroom_mv"] == 60.0
+
+
+def test_switches_and_idle_devices_are_left_out(tmp_path):
+    devices = HEALTHY + [
+        ("x1.xdcoc.xmfpn", 2e-5, 0.001, 0.05),
+        ("x1.xbias.xmnc", 1e-5, 0.0, 0.04),
+        ("x1.xvga.xm3", 1e-11, 0.0, 0.05),
+    ]
+    result, figures = run(write_points(tmp_path / "switches.txt", [(0.2, 0.9, devices)]))
+    assert result.returncode == 0, result.stderr
+    assert figures["headroom_mv"] == 200.0
+
+
+def test_common_mode_range_stops_at_the_bar(tmp_path):
+    # Margin falls below 50 mV under 0.75 V and above 1.0 V
+    points = []
+    for step in range(9):
+        common = round(0.7 + 0.05 * step, 3)
+        tail = 0.10 + (0.04 if common < 0.75 or common > 1.0 else 0.2)
+        points.append((0.2, common, [("x1.xvga.xmt", 7e-4, tail, 0.10)]))
+    result, figures = run(write_points(tmp_path / "range.txt", points))
+    assert result.returncode == 0, result.stderr
+    assert figures["cm_in_low_v"] == 0.75
+    assert figures["cm_in_high_v"] == 1.0
+
+
+def test_missing_file_fails(tmp_path):
+    result, figures = run(tmp_path / "absent.txt")
+    assert result.returncode == 1
+    assert figures == {}
+
+
+def test_garbled_tables_fail(tmp_path):
+    good = (CASES / "headroom_two_points.txt").read_text()
+    cases = {
+        "text": good.replace("0.0521823", "fast", 1),
+        "short row": good.replace(" 0.0521823", "", 1),
+        "no vdsat": "\n".join(line for line in good.splitlines() if "vdsat" not in line),
+        "no table": "point 0.2 0.9\npoint 1.2 0.9\n" + good,
+        "stray line": good.replace("point 1.2 0.9", "point 1.2 0.9\nsimulation interrupted"),
+        "no nominal point": good.replace("point 0.2 0.9", "point 0.2 0.8").replace("point 1.2 0.9", "point 1.2 0.8"),
+        "empty": "",
+    }
+    for name, text in cases.items():
+        path = tmp_path / "garbled.txt"
+        path.write_text(text)
+        result, figures = run(path)
+        assert result.returncode == 1, name
+        assert figures == {}, name
