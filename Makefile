@@ -7,8 +7,9 @@ BENCHES := ac sweep hd3 noise offset stability headroom wake power
 SEQ := build/wake_seq
 LAYOUTS := vga_stage post_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all seq layout typical crossings unit signoff test clean
+.PHONY: all seq layout plots typical crossings unit signoff test clean
 
 all: seq layout
 
@@ -31,6 +32,13 @@ build/layout/%.gds: layout/%.tcl
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
 
+# Draw the layout pictures for the README
+plots: $(LAYOUTS:%=doc/images/layout_%.png)
+
+doc/images/layout_%.png: build/layout/%.gds scripts/layout_plot.py
+	mkdir -p doc/images
+	$(PLOT_PYTHON) scripts/layout_plot.py $< $@
+
 # Run every bench at one corner
 typical: seq layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
@@ -39,7 +47,7 @@ typical: seq layout
 CROSSINGS := ss_n40C_1v98_low,ss_n40C_1v62_low,ff_085C_1v62_low,ss_085C_1v62_low,ff_n40C_1v98_high
 crossings: seq layout
 	signoff sim benches/crossings.toml ac stability headroom hd3 noise sweep wake \
-		--corner $(CROSSINGS) -j 4 --out build/crossings
+		--corner $(CROSSINGS) --out build/crossings
 
 # Test the project's own scripts
 unit:

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan. A second review of the plan added cases S1 to S3.
+specification and the plan. A second review of the plan added cases S1 to S3,
+and a review of the first whole circuit, which simulated it, added C1 to C5.
 Each finding below is kept with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. The covering runs are the
-benches of the sign-off configuration ``signoff/signalgain.toml``, which CI runs
-at every corner with ``make test``.
+benches of the sign-off configurations in ``signoff/``, which CI runs at every
+corner with ``make test``, and the crossing runs recorded in the crossings
+note.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +31,10 @@ at every corner with ``make test``.
      - Maximum gain at ss, 1.62 V, 85 C with low resistors, a crossing that the
        locked corners do not reach.
      - medium
-     - Nominal maximum gain above 23 dB, with res_generic_po loads whose
+     - Nominal maximum gain above 25 dB, with res_generic_po loads whose
        positive temperature coefficient offsets part of the loss of gm.
-     - Not run yet. The ``ac`` bench at that crossing is a later run, listed in
-       ``signoff/pending`` under ``crossings``.
+     - The ``ac`` bench at ss_085C_1v62_low in the crossing run of 2026-12-22
+       read 23.2 dB on the extracted core (crossings note)
    * - R3
      - Power-down current with CLK running. Registers and a clock buffer
        clocked in power-down take about 0.94 uA before any analog leakage.
@@ -97,10 +99,12 @@ at every corner with ``make test``.
        blocks, so a swapped steering drain or 2 pF of wiring on a gain stage
        output would ship.
      - high
-     - The layout of vga_stage and post_amp will get a configuration of kind
-       analog with DRC, LVS, the planted layout fault, and ``ac`` on the
-       extracted netlists for the gain and bandwidth rows.
-     - Not built yet, listed in ``signoff/pending`` as ``layout_analog``
+     - vga_stage and post_amp are drawn, each with a configuration of kind
+       analog (DRC, LVS and a gain row on the extracted block), and every
+       bench of ``signoff/signalgain.toml`` simulates their extracted
+       netlists.
+     - ``signoff/vga_stage.toml`` and ``signoff/post_amp.toml``, with the
+       planted fault ``steering_part_swapped`` caught by LVS
    * - S2
      - The 15 mV 3-sigma input offset is about 100 mV at the gain stage outputs
        at the highest gm, more than a 100 uA injection tail can steer. The
@@ -120,3 +124,45 @@ at every corner with ``make test``.
        with a tone of 400 mVpp at the output until release, left 7.5 mV of
        error 2 us after EN against the value at 12 us. The rule stands in the
        README's port table. No row checks it.
+   * - C1
+     - The sequencer's count in the whole-circuit transients depended on the
+       time step. With a 2 ns step ss_085C_1v62 skipped states and released
+       early, and with 0.2 ns ff_n40C_1v98 never released.
+     - high
+     - The ``wake`` and ``power`` benches use Gear integration with
+       ``reltol=1e-4`` and log the count before each clock edge.
+     - Row ``release`` (1.6 to 1.7 us) of bench ``wake`` at every corner, and
+       the convergence run at S and S/2 kept in the note on flip-flops
+       losing state
+   * - C2
+     - The ``function_*`` rows passed with FAST held high, as the 10 MHz gain
+       is the same in fast settle.
+     - high
+     - The ``wake`` bench prints ``release_us`` and ``gain_db`` only once FAST
+       has fallen and READY has risen, and reports an error otherwise.
+     - Rows ``release``, ``function_typical`` and ``function_corners``. A
+       scratch run of the ``wake`` bench with CLK held low printed the error
+       and no gain at tt_027C_1v80 on 2026-12-22.
+   * - C3
+     - Maximum gain of 19.92 dB at ff, 85 C, 1.62 V with low resistors.
+     - high
+     - Gain stage loads of 1 kohm, and a low-threshold post-amplifier pair to
+       keep its tail saturated.
+     - Row ``gain_max_hot_low`` (at least 21 dB at 85 C and 1.62 V with each
+       corner's devices and passives) of bench ``ac``
+   * - C4
+     - The common-mode error pair of the integrator OTA ran in triode at the
+       slow corners (vds 70 mV against vdsat 124 mV at ss_n40C_1v62).
+     - medium
+     - Low-threshold PMOS diodes and output sources in the common-mode
+       amplifier, which lift the pair's drains by about 0.25 V.
+     - Row ``headroom`` (at least 50 mV) of bench ``headroom`` at every corner,
+       and ``tests/test_headroom.py``
+   * - C5
+     - The output common mode spans 0.36 to 0.89 V over the corners, and the
+       input common mode that the gain stage accepts was not stated.
+     - low
+     - No circuit change. Both ranges are stated in the README from the
+       ``headroom`` run.
+     - Figures ``cm_out_v``, ``cm_in_low_v`` and ``cm_in_high_v`` of bench
+       ``headroom`` at every corner

@@ -16,7 +16,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw a GDS cell to a PNG with the kit's layer colours.")
     parser.add_argument("gds", help="layout to draw")
     parser.add_argument("png", help="picture to write")
-    parser.add_argument("--width", type=int, default=640, help="picture width in pixels")
+    parser.add_argument("--width", type=int, default=480, help="picture width in pixels")
     arguments = parser.parse_args(argv)
 
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")

@@ -1,5 +1,6 @@
 # Results table of a sign-off run
 
+import argparse
 import csv
 import sys
 
@@ -7,7 +8,11 @@ CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_n40C_1v62", "ff_n40C_1v98"]
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/signalgain/spec/values.csv"
+    parser = argparse.ArgumentParser(description="Results table of a sign-off run, one column per corner.")
+    parser.add_argument("values", nargs="?", default="build/signoff/signalgain/spec/values.csv")
+    parser.add_argument("--extracted", default="", help="drawn blocks whose extracted netlists the benches ran")
+    arguments = parser.parse_args()
+    path = arguments.values
     rows = {}
     units = {}
     sources = {}
@@ -30,7 +35,10 @@ def main():
                 cells.append(f"{min(found):.4g} to {max(found):.4g}")
             else:
                 cells.append(f"{found[0]:.4g}" if found else "")
-        print(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {', '.join(sorted(sources[name]))} |")
+        source = ", ".join(sorted(sources[name]))
+        if arguments.extracted:
+            source = f"{arguments.extracted} extracted, rest {source}"
+        print(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {source} |")
 
 
 if __name__ == "__main__":

@@ -18,5 +18,7 @@ Fix
 
 The degeneration resistor between the injection sources was cut from 8 kohm to
 4.8 kohm, raising the injection transconductance. The ``ac``
-bench now reads 18.8 to 25.0 kHz over the four corners in the sign-off run of
-2026-12-22 on the schematic.
+bench then read 18.8 to 25.0 kHz over the four corners in the sign-off run of
+the first circuit on 2026-12-22 (schematic). With the later 1 kohm gain stage
+loads, which raise the loop gain, it reads 22.0 to 30.1 kHz (sign-off run of
+2026-12-22, gain stage and post-amplifier extracted).

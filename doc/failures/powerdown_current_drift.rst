@@ -19,6 +19,7 @@ Fix
 ---
 
 The bench now averages the supply current over 20 whole clock periods that
-start 20 us after EN falls, with CLK running throughout. The ``power`` bench then reads
+start 20 us after EN falls, with CLK running throughout. The ``power`` bench then read
 0.126 uA on the schematic at tt_027C_1v80, most of it in the clock gate's input
-stage.
+stage. With the tighter tolerance that the count later needed it reads 0.100 uA
+(sign-off run of 2026-12-22, gain stage and post-amplifier extracted).

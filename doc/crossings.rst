@@ -1,0 +1,172 @@
+Crossings
+=========
+
+The sign-off corners pair slow devices with high passives and fast devices
+with the cold end and low passives. The crossings below are the other
+combinations of the specification's ranges that can break a block, and each
+block's shortest bench was run at every one of them before the corners were
+counted as closed.
+
+The runs were made with ``make crossings`` on 2026-12-22, which runs
+``signoff sim benches/crossings.toml`` with the ``ac``, ``stability``,
+``headroom``, ``hd3``, ``noise``, ``sweep`` and ``wake`` benches. That
+configuration is the sign-off configuration with five more corners, so every
+row of the specification and every project row was judged there too. The
+gain stage and the post-amplifier were simulated as their extracted layouts
+and the other blocks as schematics. The figures are the run's own, rounded.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Case
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_n40C_1v98_low
+     - slow and cold at high supply
+     - ss
+     - 1.98 V
+     - -40 C
+     - low
+   * - ss_n40C_1v62_low
+     - slow and cold at low supply
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_085C_1v62_low
+     - fast and hot at low supply
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_085C_1v62_low
+     - slow devices, hot, against low passives
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_n40C_1v98_high
+     - fast devices, cold, against high passives
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v98_low
+     - ss_n40C_1v62_low
+     - ff_085C_1v62_low
+     - ss_085C_1v62_low
+     - ff_n40C_1v98_high
+   * - Maximum gain (dB)
+     - 25.27
+     - 24.89
+     - 21.94
+     - 23.06
+     - 27.06
+   * - Minimum gain (dB)
+     - -60.0
+     - -60.3
+     - -35.9
+     - -35.2
+     - -56.5
+   * - Bandwidth (MHz)
+     - 416
+     - 405
+     - 357
+     - 329
+     - 415
+   * - High-pass corner (kHz)
+     - 37.2
+     - 35.6
+     - 24.9
+     - 30.7
+     - 20.6
+   * - Gain range (dB)
+     - 85.2
+     - 85.2
+     - 57.8
+     - 58.3
+     - 83.6
+   * - HD3 (dBc)
+     - -50.6
+     - -49.0
+     - -50.0
+     - -49.6
+     - -56.0
+   * - Input noise (nV/rtHz)
+     - 2.68
+     - 2.71
+     - 3.93
+     - 4.10
+     - 2.51
+   * - Offset loop margin, released and fast (deg)
+     - 89.9, 82.5
+     - 89.9, 82.5
+     - 89.9, 83.5
+     - 89.9, 82.3
+     - 89.9, 84.6
+   * - Common-mode loop margin (deg)
+     - 69.8
+     - 71.5
+     - 71.3
+     - 73.1
+     - 71.0
+   * - Least saturation margin (mV)
+     - 142
+     - 127
+     - 151
+     - 147
+     - 233
+   * - Output common mode (V)
+     - 0.78
+     - 0.47
+     - 0.57
+     - 0.47
+     - 0.77
+   * - Settling error 2 us after EN (mV)
+     - 0.04
+     - 0.05
+     - 0.03
+     - 0.01
+     - 0.72
+   * - Release after EN (us)
+     - 1.638
+     - 1.638
+     - 1.638
+     - 1.638
+     - 1.638
+   * - Gain at 10 MHz after wake-up (dB)
+     - 25.1
+     - 24.7
+     - 21.9
+     - 23.0
+     - 26.9
+
+Every row of the specification and every project row that these benches
+measure was met at every crossing, so no crossing is kept as a new row beyond
+the fast, hot, low-supply case (``gain_max_hot_low``), which stands in the
+sign-off configuration at every corner. The sequence logged by the ``wake``
+bench was 0 0 0 0 1 2 ... 15 15 at every crossing.
+
+The offset and power rows were not run at the crossings. The offset row is a
+mismatch run at the typical corner, and the specification gives power at the
+typical corner only.
+
+An earlier run of the same target, before the headroom script took the
+magnitude of vds and before the noise bench grouped resistors by instance
+path, failed both benches at every crossing on the extracted post-amplifier,
+whose devices name drain and source in either order. Both scripts were mended
+and the run above repeated.

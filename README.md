@@ -15,30 +15,33 @@ Signalgain is a SKY130 hard macro for the baseband of a radio receiver. It is a 
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas, and plain capacitors for the estimated wire loads between blocks, as no layout is drawn yet). They were made by the sign-off run `signoff run signoff/signalgain.toml` that `make test` starts, run on 2026-12-22 on this revision. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py`. The offset row is the 3-sigma range about the mean of 30 mismatch samples at the typical corner, and the power rows are specified at the typical corner only.
+The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` that `make test` starts, run on 2026-12-22 on this revision, and the table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`. The offset row is the 3-sigma range about the mean of 30 mismatch samples at the typical corner, and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
-| gain_max | dB | 23.51 | 25.31 | 26.71 | 22.28 | schematic |
-| gain_min | dB | -44.64 | -32.94 | -58.63 | -61.23 | schematic |
-| bandwidth | MHz | 438.3 | 364 | 454.6 | 528.9 | schematic |
-| bandwidth_stretch | MHz | 438.3 | 364 | 454.6 | 528.9 | schematic |
-| monotonic | dB | 0 | 0 | 0 | 0 | schematic |
-| range_stretch | dB | 68.15 | 58.26 | 85.34 | 83.51 | schematic |
-| hd3 | dBc | -51.78 | -51.94 | -52.35 | -49.6 | schematic |
-| noise | nV/rtHz | 4.479 | 4.699 | 3.509 | 4.563 | schematic |
-| offset | mV | -3.178 to 3.019 |  |  |  | schematic |
-| highpass | kHz | 20.71 | 18.82 | 20.7 | 24.96 | schematic |
-| settle | mV | 0.03408 | 0.9361 | 0.8181 | 0.05423 | schematic |
-| loop_margin | deg | 89.9 | 89.9 | 89.89 | 89.9 | schematic |
-| loop_margin_fast | deg | 84.56 | 83.79 | 84.56 | 84.85 | schematic |
-| cmfb_margin | deg | 67.02 | 70.69 | 74.6 | 63.87 | schematic |
-| function_typical | dB | 23.39 |  |  |  | schematic |
-| function_corners | dB | 23.39 | 25.22 | 26.55 | 22.12 | schematic |
-| power_active | mW | 4.569 |  |  |  | schematic |
-| power_down | uA | 0.1257 |  |  |  | schematic |
-| wake_final | mV | 0.06972 | 0.2697 | 0.04761 | 0.06194 | schematic |
-| noise_load_counted | nV/rtHz | 0.8671 | 0.9764 | 0.6371 | 0.7347 | schematic |
+| gain_max | dB | 25.28 | 26.53 | 28.29 | 24.05 | vga_stage, post_amp extracted, rest schematic |
+| gain_min | dB | -42.98 | -31.9 | -57.05 | -59.45 | vga_stage, post_amp extracted, rest schematic |
+| bandwidth | MHz | 366.4 | 298.8 | 366.6 | 450.3 | vga_stage, post_amp extracted, rest schematic |
+| bandwidth_stretch | MHz | 366.4 | 298.8 | 366.6 | 450.3 | vga_stage, post_amp extracted, rest schematic |
+| monotonic | dB | 0 | 0 | 0 | 0 | vga_stage, post_amp extracted, rest schematic |
+| range_stretch | dB | 68.26 | 58.44 | 85.34 | 83.5 | vga_stage, post_amp extracted, rest schematic |
+| hd3 | dBc | -52.76 | -53.23 | -53.41 | -51.15 | vga_stage, post_amp extracted, rest schematic |
+| noise | nV/rtHz | 3.281 | 3.938 | 2.63 | 2.593 | vga_stage, post_amp extracted, rest schematic |
+| offset | mV | -2.853 to 3.424 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| highpass | kHz | 25.43 | 22.02 | 25.32 | 30.12 | vga_stage, post_amp extracted, rest schematic |
+| settle | mV | 0.1527 | 0.07854 | 0.6284 | 0.08434 | vga_stage, post_amp extracted, rest schematic |
+| loop_margin | deg | 89.88 | 89.91 | 89.88 | 89.89 | vga_stage, post_amp extracted, rest schematic |
+| loop_margin_fast | deg | 83.24 | 82.71 | 83.24 | 83.71 | vga_stage, post_amp extracted, rest schematic |
+| cmfb_margin | deg | 71.82 | 76.31 | 74.89 | 67.85 | vga_stage, post_amp extracted, rest schematic |
+| function_typical | dB | 25.17 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| function_corners | dB | 25.17 | 26.45 | 28.15 | 23.91 | vga_stage, post_amp extracted, rest schematic |
+| power_active | mW | 4.576 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| power_down | uA | 0.1004 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| wake_final | mV | 0.1508 | 0.4409 | 0.1866 | 0.1391 | vga_stage, post_amp extracted, rest schematic |
+| noise_load_counted | nV/rtHz | 0.7787 | 0.8903 | 0.5831 | 0.6473 | vga_stage, post_amp extracted, rest schematic |
+| release | us | 1.638 | 1.638 | 1.638 | 1.638 | vga_stage, post_amp extracted, rest schematic |
+| gain_max_hot_low | dB | 24.28 | 26.53 | 26.53 | 21.94 | vga_stage, post_amp extracted, rest schematic |
+| headroom | mV | 189.2 | 90.93 | 121.6 | 239.5 | vga_stage, post_amp extracted, rest schematic |
 
 The model rows (`model_high`, `model_low`) and the sequencer's bench and flow rows (`logic_*`) are not measured yet, because those parts are not built. They stand in `signoff/pending` with every other open item, and CI prints that list.
 
@@ -58,25 +61,47 @@ The model rows (`model_high`, `model_low`) and the sequencer's bench and flow ro
 | power_active, power_down | at most 6 mW, at most 1 uA |
 | wake_final | within 10 mV, with a 15 mV input offset |
 | noise_load_counted | above 0.1 nV/rtHz, so the gain stage loads are simulated as noisy |
+| release | FAST falls and READY rises 1.6 to 1.7 us after EN |
+| gain_max_hot_low | at least 21 dB at 85 C and 1.62 V with each corner's devices and passives, 1 dB above the specification's limit |
+| headroom | at least 50 mV of saturation margin (vds less vdsat) in every biased device of the signal path, tails, sinks and OTA |
+
+## Layout
+
+`vga_stage` and `post_amp` are drawn by one Magic Tcl script each (`layout/`), which places the kit's own device generators and wires them with straight metal. In `vga_stage` the input pair and the steering pair are each split into four parts in two rows, placed ABBA over BAAB with a dummy at each end of every row, and the tail sits below them on the same centre line. The two 1 kohm loads are each two segments in series, interleaved as ABBA above the pairs. In `post_amp` the input pair is one eight-finger device wired ABBA with dummies at both ends, the tail sits below it, and the two loads are five segments each, interleaved. Every port is labelled on metal in the top cell. `make layout` writes the GDS into `build/layout/`, and no GDS or extraction output is committed.
+
+Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC deck and Magic's full rules, LVS by Magic and netgen, and one row on the extracted block at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. The figures below are from `signoff run signoff/vga_stage.toml` and `signoff run signoff/post_amp.toml` on 2026-12-22 on this revision.
+
+| Block | Row | Limit | tt_027C_1v80 | ss_085C_1v62 | ff_n40C_1v98 | DRC | LVS | Area | Wiring |
+|---|---|---|---|---|---|---|---|---|---|
+| vga_stage | vga_gain, gain into the post_amp input at 0.2 V control, 1 MHz | at least 12.5 dB | 14.32 dB | 14.99 dB | 13.70 dB | clean | match | 3685 um2 (34.2 x 107.8 um) | 413 fF |
+| post_amp | post_gain, gain into the out_buffer input, 1 MHz | at least 10 dB | 12.05 dB | 12.76 dB | 11.37 dB | clean | match | 1494 um2 (35.9 x 41.7 um) | 174 fF |
+
+The pictures were drawn from the GDS by `make plots` (`scripts/layout_plot.py`, with the kit's KLayout layer colours).
+
+| vga_stage | post_amp |
+|---|---|
+| ![vga_stage layout](doc/images/layout_vga_stage.png) | ![post_amp layout](doc/images/layout_post_amp.png) |
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog blocks and wake_seq |
-| INP, INN | in | differential input at 0.9 V common mode, from the driving stage |
+| INP, INN | in | differential input at 0.9 V common mode, from the driving stage; every biased device keeps 50 mV of saturation margin from 0.825 V (ss, -40 C, 1.62 V) up to at least 1.6 V, the top of the `headroom` sweep |
 | VCTRL | in | gain control, 0.2 V for maximum gain to 1.2 V for minimum gain |
-| OUTP, OUTN | out | to the ADC, 2 pF per side; the common mode follows VDD and the corner, from about 0.35 V (ss, 1.62 V) to 0.9 V (ff, 1.98 V) in scratch operating points of the schematic |
+| OUTP, OUTN | out | to the ADC, 2 pF per side; the common mode follows VDD and the corner, 0.36 V at ss, 85 C, 1.62 V, 0.37 V at ss, -40 C, 1.62 V, 0.62 V at tt, 27 C, 1.8 V and 0.88 V at ff, -40 C, 1.98 V |
 | IBIAS | in | 20 uA sunk into an NMOS diode; it comes from the system's reference, so it is not part of the supply figures |
 | EN | in | high enables; low powers every block down, stops the clock and resets wake_seq; must be low until VDD is valid |
 | CLK | in | 10 MHz from the system |
-| READY | out | high once the offset loop is released, 1.6 to 1.7 us after EN rises over every phase of EN against CLK (scratch runs of the synthesised netlist, schematic; the wake bench reads 1.64 us) |
+| READY | out | high once the offset loop is released, after two synchroniser edges and 15 counted edges of CLK, so 1.6 to 1.7 us after EN rises depending on its phase against CLK |
 
-The source must hold INP and INN at their DC level, without signal, from the rise of EN until READY rises. During fast settle the offset loop follows in-band signals, and whatever correction it holds at release decays only with the slow loop's 8 us time constant. A 400 mVpp output tone held until release left 7.5 mV of error 2 us after EN, against its value at 12 us, in a scratch run of the wake bench on the schematic at tt_027C_1v80.
+The common-mode figures come from the `headroom` bench in the sign-off run above (vga_stage and post_amp extracted, the rest schematic). In that run READY rose 1.638 us after EN at every corner in the `wake` bench, and 1.651 us after EN in the `power` bench, whose EN edge comes 13 ns earlier against CLK. The convergence run in the note on flip-flops losing state gave the same count and release at half the time step at every corner.
+
+The source must hold INP and INN at their DC level, without signal, from the rise of EN until READY rises. During fast settle the offset loop follows in-band signals, and whatever correction it holds at release decays only with the slow loop's time constant of about 6 us. A 400 mVpp output tone held until release left 7.5 mV of error 2 us after EN, against its value at 12 us, in a scratch run of the wake bench on the first circuit's schematic at tt_027C_1v80, before the gain stage loads were raised.
 
 ## Using the project
 
-You need ngspice, Yosys with `read_slang`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+You need ngspice, Yosys with `read_slang`, Magic with the SKY130 technology files, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 Set up the Python packages, then run the whole circuit at the typical corner:
 
@@ -85,16 +110,19 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the sequencer and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` took 79 s of wall time on 2026-12-22, of which `signoff run` took about 70 s.
+`make typical` synthesises the sequencer, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI_TIME
+
+Two targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results), and `make plots` redraws the layout pictures.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the two levels above them (`signalgain_analog`, `signalgain`) |
+| `layout/` | the Magic Tcl scripts that draw `vga_stage` and `post_amp` |
 | `rtl/`, `synth/` | the wake-up sequencer and its Yosys script |
-| `benches/` | the ngspice testbenches that the sign-off configuration runs |
-| `scripts/` | the HD3 and sweep measurements, the netlist converter and the results table |
-| `signoff/` | the sign-off configuration, the copied limits and the pending list |
-| `tests/` | unit tests of the scripts, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and notes on each design failure |
+| `benches/` | the ngspice testbenches that the sign-off configurations run, and the crossing configuration |
+| `scripts/` | the HD3, sweep, headroom and noise-group measurements, the netlist converter, the results table and the layout picture |
+| `signoff/` | the sign-off configurations, the copied limits and the pending list |
+| `tests/` | unit tests of the scripts with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the crossing runs, notes on each design failure and the layout pictures |
