@@ -1,31 +1,14 @@
 # HD3 script tests
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "hd3.py"
+from script_run import run_script
+
 FREQ = 10e6
 
 
 def run(*arguments, signoff_dir=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True, text=True, env=environment, cwd=ROOT,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_script("hd3.py", *arguments, signoff_dir=signoff_dir, convert=float)
 
 
 def uneven_time(periods, points_per_period=150, seed=1):

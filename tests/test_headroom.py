@@ -1,28 +1,16 @@
 # Headroom script tests
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
+from script_run import run_script
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "headroom.py"
 CASES = ROOT / "tests" / "cases"
 HEADER = " BSIM4v5: Berkeley Short Channel IGFET Model-4"
 
 
-def run(*arguments):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True, text=True, env=environment, cwd=ROOT,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+def run(*arguments, signoff_dir=None):
+    return run_script("headroom.py", *arguments, signoff_dir=signoff_dir, convert=float)
 
 
 def table(devices):

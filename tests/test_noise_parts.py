@@ -1,27 +1,12 @@
 # Noise group script tests
 
-import os
-import subprocess
-import sys
-from pathlib import Path
+from script_run import run_script
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "noise_parts.py"
 GROUPS = ["--group", "load=^x1[.]xvga[.]", "--group", "degen=^x1[.]xdcoc[.]xrdg[.]"]
 
 
-def run(*arguments):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True, text=True, env=environment, cwd=ROOT,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+def run(*arguments, signoff_dir=None):
+    return run_script("noise_parts.py", *arguments, signoff_dir=signoff_dir, convert=float)
 
 
 def write_raw(path, vectors):

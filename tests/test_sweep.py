@@ -1,29 +1,15 @@
 # Sweep script tests
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
+from script_run import run_script
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "sweep.py"
 CASES = ROOT / "tests" / "cases"
 
 
 def run(*arguments, signoff_dir=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True, text=True, env=environment, cwd=ROOT,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = value
-    return result, figures
+    return run_script("sweep.py", *arguments, signoff_dir=signoff_dir)
 
 
 def write_curve(path, drops, start=20.0):
