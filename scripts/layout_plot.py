@@ -19,7 +19,11 @@ def main(argv=None):
     parser.add_argument("--width", type=int, default=480, help="picture width in pixels")
     arguments = parser.parse_args(argv)
 
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        print("layout_plot: error: PDK_ROOT is not set, so the kit's layer colours can't be found", file=sys.stderr)
+        return 1
+    properties = os.path.join(kit, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     for path in (arguments.gds, properties):
         if not os.path.isfile(path):
             print(f"layout_plot: error: {path} is missing", file=sys.stderr)

@@ -4,9 +4,10 @@ Flip-flops lose their state in the whole-circuit transient
 The first wake-up runs released FAST anywhere from 0.82 to 1.80 us after EN,
 and one phase of EN against CLK never released. Gear integration cured the
 typical corner, but the count still depended on the time step at the others.
-With Gear and a 2 ns maximum step the synthesised sequencer alone released FAST
-1.44 us after EN at ss_085C_1v62, with a 1 ns step 1.84 us after EN at
-ff_n40C_1v98, and with a 0.2 ns step it never released there.
+In scratch runs of the synthesised sequencer alone (kit cells, 2026-12-22),
+Gear with a 2 ns maximum step released FAST 1.44 us after EN at ss_085C_1v62,
+a 1 ns step 1.84 us after EN at ff_n40C_1v98, and a 0.2 ns step never released
+there.
 
 Cause
 -----
