@@ -7,9 +7,11 @@ BENCHES := ac sweep hd3 noise offset stability headroom wake power
 SEQ := build/wake_seq
 LAYOUTS := vga_stage post_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+SIGNOFF_SPEC := build/signoff/signalgain/spec
+DATASHEET_PLOTS := gain response hd3 noise wake
 
-.PHONY: all seq layout plots typical crossings unit signoff test clean
+.PHONY: all seq layout plots datasheet records typical crossings unit signoff test clean
 
 all: seq layout
 
@@ -37,7 +39,19 @@ plots: $(LAYOUTS:%=doc/images/layout_%.png)
 
 doc/images/layout_%.png: build/layout/%.gds scripts/layout_plot.py
 	mkdir -p doc/images
-	$(PLOT_PYTHON) scripts/layout_plot.py $< $@
+	$(LAYOUT_PYTHON) scripts/layout_plot.py $< $@
+
+# Draw the datasheet curves from the last sign-off run
+datasheet:
+	test -s $(SIGNOFF_SPEC)/values.csv || { echo "run make signoff first"; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_SPEC) doc/images
+
+# Record the model over temperature, outside CI
+RECORD_RUN := signoff sim $(CONFIG) model --corner tt_027C_1v80,ss_085C_1v62,ff_n40C_1v98 --at temp=-40,27,85
+records: seq layout
+	$(RECORD_RUN) --out build/records -j 4
+	$(PYTHON) model/records.py build/records/spec/model doc/model_records.rst \
+		doc/images/model_gain_temperature.png --command "$(RECORD_RUN)"
 
 # Run every bench at one corner
 typical: seq layout

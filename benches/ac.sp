@@ -38,13 +38,14 @@ let bw_mhz = bw_hz / 1e6
 let hpf_khz = hpf_hz / 1e3
 echo "bw_mhz = $&bw_mhz"
 echo "hpf_khz = $&hpf_khz"
+wrdata ac_max.txt gain
 
-* point at minimum gain
+* sweep at minimum gain
 alter vctrl dc = 1.2
-ac lin 1 1e6 1e6
+ac dec 40 100 3e9
 let gain = db(v(outp) - v(outn))
-let gain_min_db = mean(gain)
-echo "gain_min_db = $&gain_min_db"
+meas ac gain_min_db find gain at=1e6
+wrdata ac_min.txt gain
 .endc
 
 .end

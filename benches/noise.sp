@@ -34,6 +34,11 @@ echo "noise_nv = $&noise_nv"
 * keep every device's share for the resistor groups
 set filetype=ascii
 write noise_parts.raw all
+
+* input noise against frequency for the datasheet
+noise v(outp,outn) Vd dec 10 1e3 1e9
+setplot noise2
+wrdata noise_curve.txt inoise_spectrum
 .endc
 
 .end

@@ -69,6 +69,10 @@ if fast_fall gt 0 and ready_rise gt 0
 else
   echo "error: FAST has not fallen or READY has not risen"
 end
+
+* keep the waveform for the datasheet
+linearize outp outn ready x1.fast
+wrdata wake_wave.txt v(outp)-v(outn) v(ready) v(x1.fast)
 .endc
 
 .end

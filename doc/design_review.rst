@@ -69,8 +69,12 @@ note.
      - medium
      - EN must be low until VDD is valid. FAST and READY are decoded from the
        counter alone, and every counter state counts up to release.
-     - Not run yet. The sequencer's own bench, which starts from every counter
-       state, is listed in ``signoff/pending`` as ``seq_bench``.
+     - Rows ``logic_bench`` and ``logic_reset`` of bench ``seq_bench``. In the
+       sign-off run of 2026-12-23 its testbench forced each of the 64 states
+       of the synchroniser and counter with EN high on the RTL, and every one
+       released by the 17th CLK edge and held READY, with no failure and no
+       unknown output. The planted fault ``wake_seq_count_short`` is caught
+       there.
    * - R8
      - The res_high_po model makes no noise in ``.noise``, so noise from such
        loads would read low.

@@ -11,7 +11,12 @@ def main():
     parser = argparse.ArgumentParser(description="Results table of a sign-off run, one column per corner.")
     parser.add_argument("values", nargs="?", default="build/signoff/signalgain/spec/values.csv")
     parser.add_argument("--extracted", default="", help="drawn blocks whose extracted netlists the benches ran")
+    parser.add_argument("--source", action="append", default=[], metavar="PREFIX=TEXT",
+                        help="source of the rows whose names start with PREFIX")
     arguments = parser.parse_args()
+    own_sources = [entry.split("=", 1) for entry in arguments.source]
+    if any(len(entry) != 2 for entry in own_sources):
+        sys.exit("results_table: --source takes PREFIX=TEXT")
     path = arguments.values
     rows = {}
     units = {}
@@ -38,6 +43,9 @@ def main():
         source = ", ".join(sorted(sources[name]))
         if arguments.extracted:
             source = f"{arguments.extracted} extracted, rest {source}"
+        for prefix, text in own_sources:
+            if name.startswith(prefix):
+                source = text
         print(f"| {name} | {units[name]} | " + " | ".join(cells) + f" | {source} |")
 
 

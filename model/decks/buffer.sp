@@ -1,0 +1,45 @@
+Model block: output buffer alone
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Vnb nb 0 {vnbias}
+
+* differential input at the post-amplifier output common mode
+Vd d 0 dc 0 ac 1
+Eip inp 0 vol='{vcm_post} + 0.5*v(d)'
+Ein inn 0 vol='{vcm_post} - 0.5*v(d)'
+
+* ADC load
+XB vdd 0 inp inn outp outn nb out_buffer
+Clp outp 0 2p
+Cln outn 0 2p
+
+* second copy for the output admittance, without the load
+Vip2 inp2 0 {vcm_post}
+XB2 vdd 0 inp2 inp2 outp2 outn2 nb out_buffer
+Iop2 outp2 0 dc 0 ac 0.5
+Ion2 outn2 0 dc 0 ac -0.5
+
+.control
+set num_threads=1
+
+* large-signal curve
+dc vd -0.6 0.6 0.004
+wrdata buffer_dc.txt v(outp)-v(outn)
+
+* operating point
+op
+echo "output_cm $&v(outp)" > buffer_op.txt
+
+* gain, input and output admittance at 1, 10 and 100 MHz
+ac dec 1 1e6 100e6
+let input_current = i(eip) - i(ein)
+wrdata buffer_ac.txt v(outp)-v(outn) input_current v(outp2)-v(outn2)
+
+* output noise at 10 MHz
+noise v(outp,outn) vd lin 1 10e6 10e6
+let output_noise = mean(onoise_spectrum)
+echo "output_noise $&output_noise" > buffer_noise.txt
+.endc
+
+.end

@@ -15,7 +15,9 @@ Signalgain is a SKY130 hard macro for the baseband of a radio receiver. It is a 
 
 ## Results
 
-The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` that `make test` starts, run on 2026-12-22 on this revision, and the table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`. The offset row is the 3-sigma range about the mean of 30 mismatch samples at the typical corner, and the power rows are specified at the typical corner only.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
+
+The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` that `make test` starts, run on 2026-12-23 on this revision, which ended in SIGNOFF PASS. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the model and sequencer rows. The offset row is the 3-sigma range about the mean of 30 mismatch samples at the typical corner, and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
@@ -37,13 +39,24 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 | function_corners | dB | 25.17 | 26.45 | 28.15 | 23.91 | vga_stage, post_amp extracted, rest schematic |
 | power_active | mW | 4.576 |  |  |  | vga_stage, post_amp extracted, rest schematic |
 | power_down | uA | 0.1004 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| model_high | dB | 0.4888 | 0.5501 | 0.5673 | 0.5228 | model against the transistors |
+| model_low | dB | 0.9372 | 0.9181 | 0.776 | 0.8439 | model against the transistors |
+| logic_bench |  | 0 |  |  |  | RTL and synthesised netlist, Icarus |
+| logic_reset |  | 0 |  |  |  | RTL and synthesised netlist, Icarus |
+| logic_route |  | 0 |  |  |  | routed layout, OpenROAD |
+| logic_setup_slow | ns | 76.05 |  |  |  | routed layout, OpenROAD |
+| logic_hold_slow | ns | 0.6279 |  |  |  | routed layout, OpenROAD |
+| logic_setup_fast | ns | 78.56 |  |  |  | routed layout, OpenROAD |
+| logic_hold_fast | ns | 0.1562 |  |  |  | routed layout, OpenROAD |
 | wake_final | mV | 0.1508 | 0.4409 | 0.1866 | 0.1391 | vga_stage, post_amp extracted, rest schematic |
 | noise_load_counted | nV/rtHz | 0.7787 | 0.8903 | 0.5831 | 0.6473 | vga_stage, post_amp extracted, rest schematic |
 | release | us | 1.638 | 1.638 | 1.638 | 1.638 | vga_stage, post_amp extracted, rest schematic |
 | gain_max_hot_low | dB | 24.28 | 26.53 | 26.53 | 21.94 | vga_stage, post_amp extracted, rest schematic |
 | headroom | mV | 189.2 | 90.93 | 121.6 | 239.5 | vga_stage, post_amp extracted, rest schematic |
 
-The model rows (`model_high`, `model_low`) and the sequencer's bench and flow rows (`logic_*`) are not measured yet, because those parts are not built. They stand in `signoff/pending` with every other open item, and CI prints that list.
+The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The sequencer rows run once, from its Icarus testbench and from the kit's OpenROAD flow, and stand under tt_027C_1v80, where the specification places them. `signoff/pending` is empty, because every row is met and every part of the specification is built.
+
+The sign-off plants four faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, and `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short) fails `logic_bench`.
 
 | Row | Limit |
 |---|---|
@@ -58,6 +71,9 @@ The model rows (`model_high`, `model_low`) and the sequencer's bench and flow ro
 | highpass | at most 50 kHz |
 | settle | at most 5 mV from the final value, from 2 us after EN |
 | loop_margin, loop_margin_fast, cmfb_margin | at least 45 degrees |
+| model_high, model_low | model gain within 1 dB of the transistors where their gain is above -10 dB, within 2 dB at or below it |
+| logic_bench, logic_reset, logic_route | no testbench failure, no unknown output after reset, no routing violation |
+| logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast | no negative slack at the slow and fast corners with a 5% derate |
 | power_active, power_down | at most 6 mW, at most 1 uA |
 | wake_final | within 10 mV, with a 15 mV input offset |
 | noise_load_counted | above 0.1 nV/rtHz, so the gain stage loads are simulated as noisy |
@@ -101,7 +117,7 @@ The source must hold INP and INN at their DC level, without signal, from the ris
 
 ## Using the project
 
-You need ngspice, Yosys with `read_slang`, Magic with the SKY130 technology files, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+You need ngspice, Yosys with `read_slang`, Magic with the SKY130 technology files, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 Set up the Python packages, then run the whole circuit at the typical corner:
 
@@ -112,7 +128,7 @@ make typical
 
 `make typical` synthesises the sequencer, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 5 min 53 s of wall time on 2026-12-22, of which `make test` took 339 s and the sign-off run of `signoff/signalgain.toml` about 300 s. The results tables above match that run's figures.
 
-Two targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results), and `make plots` redraws the layout pictures.
+Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
 ## Layout of the sources
 
@@ -121,8 +137,10 @@ Two targets are kept out of CI. `make crossings` runs the shortest bench of each
 | `cells/` | one SPICE subcircuit per block, and the two levels above them (`signalgain_analog`, `signalgain`) |
 | `layout/` | the Magic Tcl scripts that draw `vga_stage` and `post_amp` |
 | `rtl/`, `synth/` | the wake-up sequencer and its Yosys script |
-| `benches/` | the ngspice testbenches that the sign-off configurations run, and the crossing configuration |
-| `scripts/` | the HD3, sweep, headroom and noise-group measurements, the netlist converter, the results table and the layout picture |
+| `flow/` | the OpenROAD flow configuration and constraints of the sequencer |
+| `benches/` | the ngspice testbenches that the sign-off configurations run, the sequencer's testbench and reference model, and the crossing configuration |
+| `model/` | the Python model, the block simulations that give its parameters, the bench that compares it with the transistors, and the long records |
+| `scripts/` | the HD3, sweep, headroom and noise-group measurements, the sequencer's bench and flow commands, the netlist converter, the results and datasheet tables, and the pictures |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
-| `tests/` | unit tests of the scripts with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the crossing runs, notes on each design failure and the layout pictures |
+| `tests/` | unit tests of the scripts and the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the design review table, the crossing runs, the model records, notes on each design failure and the pictures |
