@@ -37,6 +37,7 @@ write noise_parts.raw all
 
 * input noise against frequency for the datasheet
 noise v(outp,outn) Vd dec 10 1e3 1e9
+* Read the spectrum plot by name. The sweep leaves the integrated noise plot current.
 setplot noise2
 wrdata noise_curve.txt inoise_spectrum
 .endc

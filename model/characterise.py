@@ -196,6 +196,25 @@ def wire_loads(path=ROOT / "cells" / "signalgain_analog.spice"):
 
 # Blocks
 
+def amplifier(runner, name, parameters):
+    # Read a post-amplifier or buffer deck: gain, admittances, noise and the large-signal curve
+    runner.run(name, parameters)
+    small = runner.table(f"{name}_ac.txt", 9)
+    curve = runner.table(f"{name}_dc.txt", 2)
+    output = 1 / -at_frequency(small, 1e6, 7)
+    return {
+        "output_cm": runner.values(f"{name}_op.txt")["output_cm"],
+        "output_s": output.real,
+        "common": {
+            "gain": abs(at_frequency(small, 1e6, 1)),
+            "input_f": capacitance(-at_frequency(small, 1e8, 4), 1e8),
+            "output_f": capacitance(1 / -at_frequency(small, 1e8, 7), 1e8),
+            "input_noise_v": runner.values(f"{name}_noise.txt")["output_noise"] / abs(at_frequency(small, 1e7, 1)),
+            "curve_in_v": curve[:, 0].tolist(), "curve_out_v": curve[:, 1].tolist(),
+        },
+    }
+
+
 def characterise(runner, temp_c, vdd, input_cm=0.9, source_ohm=100.0, load_f=2e-12):
     four_kt = 4 * 1.380649e-23 * (temp_c + 273.15)
 
@@ -239,23 +258,11 @@ def characterise(runner, temp_c, vdd, input_cm=0.9, source_ohm=100.0, load_f=2e-
     law, law_spread = fit_pair_law(device[:, 0], sources, device[:, 1], temp_c)
 
     # Measure the post-amplifier and the buffer alone at their input common modes
-    runner.run("post", {"vdd": vdd, "vnbias": bias["vnbias"], "vcm_stage": stage_cm})
-    post_op = runner.values("post_op.txt")
-    post_ac = runner.table("post_ac.txt", 9)
-    post_dc = runner.table("post_dc.txt", 2)
-    post_gain = at_frequency(post_ac, 1e6, 1)
-    post_output = 1 / -at_frequency(post_ac, 1e6, 7)
-    post_output_fast = 1 / -at_frequency(post_ac, 1e8, 7)
-    runner.run("buffer", {"vdd": vdd, "vnbias": bias["vnbias"], "vcm_post": post_op["output_cm"]})
-    buffer_op = runner.values("buffer_op.txt")
-    buffer_ac = runner.table("buffer_ac.txt", 9)
-    buffer_dc = runner.table("buffer_dc.txt", 2)
-    buffer_gain = at_frequency(buffer_ac, 1e6, 1)
-    buffer_output = 1 / -at_frequency(buffer_ac, 1e6, 7)
-    buffer_output_fast = 1 / -at_frequency(buffer_ac, 1e8, 7)
+    post = amplifier(runner, "post", {"vdd": vdd, "vnbias": bias["vnbias"], "vcm_stage": stage_cm})
+    buffer = amplifier(runner, "buffer", {"vdd": vdd, "vnbias": bias["vnbias"], "vcm_post": post["output_cm"]})
 
     # Measure the loop alone at the circuit's common modes
-    loop_parameters.update(vcm_stage=stage_cm, vcm_sense=buffer_op["output_cm"])
+    loop_parameters.update(vcm_stage=stage_cm, vcm_sense=buffer["output_cm"])
     runner.run("dcoc", loop_parameters)
     loop_dc = runner.table("dcoc_dc.txt", 2)
     loop_output = runner.table("dcoc_output.txt", 3)
@@ -272,7 +279,7 @@ def characterise(runner, temp_c, vdd, input_cm=0.9, source_ohm=100.0, load_f=2e-
     return {
         "conditions": {
             "temp_c": temp_c, "vdd": vdd, "input_cm_v": input_cm, "source_ohm": source_ohm, "load_f": load_f,
-            "stage_cm_v": stage_cm, "post_cm_v": post_op["output_cm"], "output_cm_v": buffer_op["output_cm"],
+            "stage_cm_v": stage_cm, "post_cm_v": post["output_cm"], "output_cm_v": buffer["output_cm"],
             "vnbias_v": bias["vnbias"], "law_fit_log_rms": law_spread,
         },
         "pair_law": law,
@@ -288,17 +295,7 @@ def characterise(runner, temp_c, vdd, input_cm=0.9, source_ohm=100.0, load_f=2e-
             "noise_a": loop_noise, "transconductance_s": loop_gm,
             "ota_offset_sigma_v": ota_sigma, "pair_offset_sigma_v": math.sqrt(2) * stage_sigma,
         },
-        "post": {
-            "gain": abs(post_gain), "input_f": capacitance(-at_frequency(post_ac, 1e8, 4), 1e8),
-            "output_ohm": 1 / post_output.real, "output_f": capacitance(post_output_fast, 1e8),
-            "input_noise_v": runner.values("post_noise.txt")["output_noise"] / abs(at_frequency(post_ac, 1e7, 1)),
-            "curve_in_v": post_dc[:, 0].tolist(), "curve_out_v": post_dc[:, 1].tolist(),
-        },
-        "buffer": {
-            "gain": abs(buffer_gain), "input_f": capacitance(-at_frequency(buffer_ac, 1e8, 4), 1e8),
-            "output_s": buffer_output.real, "output_f": capacitance(buffer_output_fast, 1e8),
-            "input_noise_v": runner.values("buffer_noise.txt")["output_noise"] / abs(at_frequency(buffer_ac, 1e7, 1)),
-            "curve_in_v": buffer_dc[:, 0].tolist(), "curve_out_v": buffer_dc[:, 1].tolist(),
-        },
+        "post": {"output_ohm": 1 / post["output_s"], **post["common"]},
+        "buffer": {"output_s": buffer["output_s"], **buffer["common"]},
         "wires": wire_loads(),
     }
