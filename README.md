@@ -126,7 +126,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the sequencer, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 5 min 45 s of wall time on 2026-12-23, of which `make test` took 323 s and the sign-off run of `signoff/signalgain.toml` about 290 s, its planted faults included. Every configuration ended in SIGNOFF PASS, and its figures were identical to those of the sign-off run in the tables above.
+`make typical` synthesises the sequencer, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 7 min 14 s of wall time on 2026-12-23 at the last revision that changed code, of which `make test` took 419 s, the sign-off run of `signoff/signalgain.toml` and its planted faults included. Every configuration ended in SIGNOFF PASS, and its figures were identical to those of the sign-off run in the tables above.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
