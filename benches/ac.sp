@@ -1,7 +1,8 @@
 Signalgain gain and bandwidth
 
 .include $ROOT/cells/signalgain_analog.spice
-.param vc=0.2
+.param vc=0.2 cm_spread=0
+.csparam cm_spread={cm_spread}
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -12,13 +13,16 @@ Vfast fast 0 0
 Vctrl vctrl 0 {vc}
 
 * differential source, 100 ohm per side
-Vip ip 0 dc 0.9 ac 0.5
-Vin in 0 dc 0.9 ac 0.5 180
+* The maximum gain is taken cm_spread below the 0.9 V common mode and the
+* minimum gain cm_spread above it, the two ends of the gain window.
+Vip ip 0 dc {0.9 - cm_spread} ac 0.5
+Vin in 0 dc {0.9 - cm_spread} ac 0.5 180
 Rsp ip inp 100
 Rsn in inn 100
 
-* device and ADC load
-X1 vdd 0 inp inn vctrl outp outn ib en fast signalgain_analog
+* device and ADC load, in VCTRL mode with the gain loop off
+X1 vdd 0 inp inn vctrl outp outn ib en fast 0 0 high low
++ 0 0 0 0 0 0 0 0 signalgain_analog
 Clp outp 0 2p
 Cln outn 0 2p
 
@@ -42,6 +46,9 @@ wrdata ac_max.txt gain
 
 * sweep at minimum gain
 alter vctrl dc = 1.2
+let cm_high = 0.9 + cm_spread
+alter vip dc = $&cm_high
+alter vin dc = $&cm_high
 ac dec 40 100 3e9
 let gain = db(v(outp) - v(outn))
 meas ac gain_min_db find gain at=1e6

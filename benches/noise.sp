@@ -17,8 +17,9 @@ Ein in 0 vol='0.9 - 0.5*v(d)'
 Rsp ip inp 100 noisy=0
 Rsn in inn 100 noisy=0
 
-* device and ADC load
-X1 vdd 0 inp inn vctrl outp outn ib en fast signalgain_analog
+* device and ADC load, in VCTRL mode with the gain loop off
+X1 vdd 0 inp inn vctrl outp outn ib en fast 0 0 high low
++ 0 0 0 0 0 0 0 0 signalgain_analog
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -6,7 +6,8 @@ Signalgain supply power
 * Use Gear integration and a tight tolerance. The kit's flip-flops have almost no
 * capacitance on their storage nodes, and with the defaults the count depended on
 * the time step.
-.param maxstep=5n tol=1e-4
+.param maxstep=5n tol=1e-4 agc=0
+.csparam agc={agc}
 .csparam maxstep={maxstep}
 .csparam vsupply={vdd}
 .options method=gear reltol={tol}
@@ -16,6 +17,10 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Ib vref ib 20u
 Vctrl vctrl 0 0.2
+
+* mode select, held from before EN rises
+Vagc agc 0 {agc * vdd}
+Vhold hold 0 0
 
 * enable for 4 us, then power down with the clock still running
 * The outputs drift up for about 10 us after power-down, so the idle
@@ -29,15 +34,23 @@ Vin in 0 0.9
 Rsp ip inp 100
 Rsn in inn 100
 
-* device and ADC load
-X1 vdd 0 inp inn vctrl outp outn ib en clk ready signalgain
+* device and ADC load, in VCTRL mode
+X1 vdd 0 inp inn vctrl outp outn ib en clk ready agc hold
++ gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 signalgain
 Clp outp 0 2p
 Cln outn 0 2p
 
 .control
 set num_threads=1
-save vdd vdd#branch ready x1.fast x1.xseq.count_0_ x1.xseq.count_1_ x1.xseq.count_2_ x1.xseq.count_3_
-tran 1n 26.5u 0 $&maxstep
+save vdd vdd#branch ready x1.fast x1.loop x1.xseq.count_0_ x1.xseq.count_1_ x1.xseq.count_2_ x1.xseq.count_3_
+
+* Stop the loop mode once its active power is taken, since the power-down
+* figure is judged in VCTRL mode.
+if agc = 0
+  tran 1n 26.5u 0 $&maxstep
+else
+  tran 1n 4.5u 0 $&maxstep
+end
 
 * log the count before each clock edge
 let half = vsupply / 2
@@ -57,15 +70,26 @@ else
   echo "error: FAST has not fallen or READY has not risen"
 end
 
+* check the mode that the controller latched
+meas tran loop_level find v(x1.loop) at=3.5u
+let loop_on = loop_level gt half
+let mode_right = loop_on eq (agc gt 0.5)
+
 * average over whole clock periods
 let supply = -i(vdd)
 meas tran active avg supply from=3u to=4u
-meas tran idle avg supply from=24.5u to=26.5u
 meas tran supply_volts avg v(vdd) from=3u to=4u
 let active_mw = active * supply_volts * 1000
-let pd_ua = idle * 1e6
-echo "active_mw = $&active_mw"
-echo "pd_ua = $&pd_ua"
+if mode_right
+  echo "active_mw = $&active_mw"
+else
+  echo "error: LOOP is $&loop_level V with agc = $&agc"
+end
+if agc = 0
+  meas tran idle avg supply from=24.5u to=26.5u
+  let pd_ua = idle * 1e6
+  echo "pd_ua = $&pd_ua"
+end
 .endc
 
 .end

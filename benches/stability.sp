@@ -17,8 +17,9 @@ Vin in 0 0.9
 Rsp ip inp 100
 Rsn in inn 100
 
-* device and ADC load
-X1 vdd 0 inp inn vctrl outp outn ib en fast signalgain_analog
+* device and ADC load, in VCTRL mode with the gain loop off
+X1 vdd 0 inp inn vctrl outp outn ib en fast 0 0 high low
++ 0 0 0 0 0 0 0 0 signalgain_analog
 Clp outp 0 2p
 Cln outn 0 2p
 

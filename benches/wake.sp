@@ -1,7 +1,10 @@
 Signalgain wake-up
 
 .include $ROOT/cells/signalgain_analog.spice
-.include $ROOT/cells/signalgain.spice
+* Run the gain controller's netlist in Icarus through d_cosim. Its kit cells as
+* transistors made a 2 us whole-circuit run about eight times slower, which this
+* bench at every corner can't carry. The power bench runs them as transistors.
+.include $ROOT/build/agc_ctrl/signalgain_cosim.spice
 
 * Use Gear integration and a tight tolerance. The kit's flip-flops have almost no
 * capacitance on their storage nodes, and with the defaults the count depended on
@@ -16,6 +19,8 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Ib vref ib 20u
 Vctrl vctrl 0 0.2
+Vagc agc 0 0
+Vhold hold 0 0
 
 * enable after a power-down, clock from the system
 Ven en 0 pwl(0 0 1.013u 0 1.014u {vdd})
@@ -27,8 +32,9 @@ Vin in 0 sin(0.8925 -1m 10e6 31.2u)
 Rsp ip inp 100
 Rsn in inn 100
 
-* device and ADC load
-X1 vdd 0 inp inn vctrl outp outn ib en clk ready signalgain
+* device and ADC load, in VCTRL mode
+X1 vdd 0 inp inn vctrl outp outn ib en clk ready agc hold
++ gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 signalgain_cosim
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second review of the plan added cases S1 to S3,
 and a review of the first whole circuit, which simulated it, added C1 to C5.
-Each finding below is kept with its failing case, its severity, the fix or the
+A review of the signed-off circuit added C6 and C7, and a review of the gain
+loop's plan, by hand calculation, added A1 to A5. Each finding below is kept with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. The covering runs are the
 benches of the sign-off configurations in ``signoff/``, which CI runs at every
 corner with ``make test``, and the crossing runs recorded in the crossings
@@ -170,3 +171,73 @@ note.
        ``headroom`` run.
      - Figures ``cm_out_v``, ``cm_in_low_v`` and ``cm_in_high_v`` of bench
        ``headroom`` at every corner
+   * - C6
+     - The gain curve moves one for one with the input common mode, so the
+       specification's minimum gain fails inside the input range that the
+       saturation margins alone allow. At ss_085C_1v62 with 1.0 V of common
+       mode the ``ac`` bench gave -13.1 dB at 1.2 V control.
+     - high
+     - No circuit change. The README and the datasheet state the common-mode
+       window of 0.85 to 0.95 V over which the gain limits hold, and the
+       curve's shift with the common mode.
+     - Rows ``gain_cm_max`` (at least 20 dB at 0.2 V control with 0.85 V of
+       common mode) and ``gain_cm_min`` (at most -20 dB at 1.2 V with 0.95 V)
+       of bench ``ac`` with ``cm_spread=0.05`` at every corner
+   * - C7
+     - HD3 at 400 mVpp of output falls as the gain is turned down, and the
+       gain loop holds that level at every gain.
+     - low
+     - The loop's input range stops at 200 mVpp, where the gain is about
+       +6 dB. The datasheet gives HD3 against gain from the transistors.
+       The row is not met: the steered input pair runs in weak inversion at
+       that gain, and three recorded attempts in the note on HD3 at mid gain
+       came no closer than -34 dBc.
+     - Row ``hd3_mid`` of bench ``hd3`` with ``gain_set=6`` at every corner,
+       open in ``signoff/pending`` with its best figure
+   * - A1
+     - A peak-hold detector with a small recovery current runs its followers
+       in weak inversion and settles at the mean of an exponential, not at
+       the peak, so the loop would settle 4 to 5 dB high.
+     - high
+     - The detector is two continuous-time comparators on AC-coupled outputs,
+       each setting a flag latch that the controller reads and clears every
+       window. The thresholds are a resistor-ratio fraction of VDD.
+     - Rows ``agc_trip_high`` and ``agc_trip_low`` of bench ``agc_det`` at
+       every corner, ``agc_trip_high_mismatch`` and ``agc_trip_low_mismatch``
+       over 30 samples, and ``agc_level_weak`` and ``agc_level_strong``
+   * - A2
+     - A hold node that recovers at 29 mV/us reads the strong level for about
+       9 us after the step, so no schedule meets the 10 us attack.
+     - high
+     - The flag latches are cleared at the start of every window, so each
+       window judges its own peaks.
+     - Rows ``agc_attack`` and ``agc_decay`` of bench ``agc`` at every corner
+   * - A3
+     - A 400 mVpp input needs about 0 dB, where the gain stage gives about
+       -26 dBc and cannot reach 400 mVpp of output.
+     - high
+     - The loop's input range is 30 to 200 mVpp, and the ``agc`` bench steps
+       between those levels.
+     - Rows ``agc_level_weak``, ``agc_level_strong`` and ``hd3_mid``
+   * - A4
+     - The fast settle nulls the input offset at code 0. As the gain falls,
+       part of that offset reappears at the outputs and decays with the slow
+       loop, so a detector on the raw outputs reads the peak plus the offset.
+     - medium
+     - The detector is AC-coupled, with a corner near 200 kHz. The ``agc``
+       bench drives the wake bench's 15 mV input offset, and the datasheet
+       states the output's DC transient on a gain change.
+     - Rows ``agc_level_weak``, ``agc_level_strong`` and ``agc_attack`` with
+       the offset applied
+   * - A5
+     - The CPU budget counted nothing for the added circuit. A tree-decoded
+       DAC and a controller of about 80 cells in every whole-circuit
+       transient could take CI towards an hour.
+     - medium
+     - A 2 us loop-mode run at ss_085C_1v62 was timed first with stand-ins
+       (README, the section on the timed run). The DAC is a segmented R-2R
+       ladder of 60 devices. The controller's cells cost far more than any
+       DAC, so the long ``wake`` and ``agc`` transients run its gate-level
+       netlist in Icarus through d_cosim, and the ``power`` bench runs its
+       cells as transistors.
+     - The timed run and the CI wall time, recorded in the README

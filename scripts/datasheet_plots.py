@@ -12,6 +12,10 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from signalgain import ParameterError, hd3_dbc, load_parameters  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from agc_loop import period_levels  # noqa: E402
+from bench_files import InputError  # noqa: E402
+
 import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
@@ -139,6 +143,32 @@ def plot_wake(spec, images):
     save(figure, images / "datasheet_wake.png")
 
 
+def plot_agc(spec, images):
+    figure, axis = new_figure()
+    code_axis = axis.twinx()
+    for corner in CORNERS:
+        folder = spec / "agc" / corner
+        times = np.loadtxt(folder / "agc_times.txt", ndmin=1)
+        if times.shape != (4,):
+            raise PlotError(f"{folder / 'agc_times.txt'} does not hold four times")
+        start, rise, fall, stop = times
+        data = read_table(folder / "agc_wave.txt", 11)
+        vdd = float(corner.split("_")[2].replace("v", "."))
+        edges, levels = period_levels(data[:, 0], data[:, 1], start, stop, 0.4 * vdd / 1.8)
+        line, = axis.plot((edges + 50e-9) * 1e6, levels, label=corner)
+        code = sum((data[:, 3 + bit] > vdd / 2).astype(int) << bit for bit in range(8))
+        code_axis.plot(data[::50, 0] * 1e6, code[::50], ":", color=line.get_color())
+    axis.axhspan(-2.5, 2.5, color="grey", alpha=0.15)
+    axis.set_ylim(-20, 20)
+    axis.set_xlabel(f"Time (us), 30 mVpp from {start * 1e6:g} us, 200 mVpp from {rise * 1e6:g} us, "
+                    f"30 mVpp from {fall * 1e6:g} us")
+    axis.set_ylabel("Output level against target (dB)")
+    code_axis.set_ylabel("Gain code, dotted")
+    axis.set_title(f"Loop mode with 15 mV input offset, {SOURCE}", fontsize=8)
+    axis.legend(fontsize=7, loc="lower right")
+    save(figure, images / "datasheet_agc.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from a sign-off run.")
     parser.add_argument("spec", help="the run's spec folder, holding values.csv and a folder per bench")
@@ -153,7 +183,8 @@ def main(argv=None):
         plot_hd3(spec, values, images)
         plot_noise(spec, images)
         plot_wake(spec, images)
-    except (PlotError, ParameterError) as error:
+        plot_agc(spec, images)
+    except (PlotError, ParameterError, InputError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

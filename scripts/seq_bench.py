@@ -1,4 +1,4 @@
-# Sequencer testbench in Icarus
+# Logic testbenches in Icarus
 
 import argparse
 import os
@@ -12,13 +12,17 @@ from pathlib import Path
 from bench_files import InputError, read_lines, resolve
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "wake_seq.sv"
-SYNTH_SCRIPT = ROOT / "synth" / "wake_seq.tcl"
-BENCH_FILES = [ROOT / "benches" / "wake_seq_model.sv", ROOT / "benches" / "wake_seq_tb.sv"]
 KIT_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
+
+# Each module's testbench, and the parameters that its model takes from the RTL
+MODULES = {
+    "wake_seq": [],
+    "agc_ctrl": ["WINDOW", "ATTACK_STEP", "DECAY_WINDOWS"],
+}
 
 SUMMARY = re.compile(r"seq_bench summary: failures=(\d+) unknowns=(\d+) cases=(\d+)")
 CYCLE_LIMIT = re.compile(r"seq_bench: cycle limit\b")
+LOCALPARAM = re.compile(r"^\s*localparam\s+(?:int\s+)?(\w+)\s*=\s*([^;]*);", re.MULTILINE)
 
 
 def progress(message):
@@ -58,6 +62,25 @@ def add_up(log, totals):
     return totals[0] + failures, totals[1] + unknowns
 
 
+def read_parameters(path, names):
+    # Take each named localparam of the RTL once, as a plain decimal number
+    text = "".join(read_lines(path))
+    found = {}
+    for match in LOCALPARAM.finditer(text):
+        name, value = match.group(1), match.group(2).strip()
+        if name not in names:
+            continue
+        if name in found:
+            raise InputError(f"{path} sets localparam {name} twice")
+        if not re.fullmatch(r"\d+", value):
+            raise InputError(f"{path} sets localparam {name} to {value[:40]!r}, not a number")
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{path} has no localparam {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
 def kit_folder():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -87,30 +110,34 @@ def run_tool(command, log, cwd=None, environment=None):
     return result
 
 
-def synthesise(folder):
+def synthesise(folder, module):
     # Run the project's synthesis script in the run folder, so the project's build/ is left alone
     work = folder / "synth"
     work.mkdir(exist_ok=True)
     (work / "rtl").unlink(missing_ok=True)
     (work / "rtl").symlink_to(ROOT / "rtl")
     environment = dict(os.environ, TMPDIR="/tmp")
-    run_tool(["yosys", "-q", "-l", "synth.log", "-c", str(SYNTH_SCRIPT)], work / "yosys.log",
+    script = ROOT / "synth" / f"{module}.tcl"
+    run_tool(["yosys", "-q", "-l", f"{module}_synth.log", "-c", str(script)], work / f"{module}_yosys.log",
              cwd=work, environment=environment)
-    netlist = work / "build" / "wake_seq" / "wake_seq.v"
+    netlist = work / "build" / module / f"{module}.v"
     if not netlist.is_file():
         raise InputError(f"synthesis wrote no {netlist}")
     return netlist
 
 
-def simulate(folder, name, design, kit, defines=()):
+def simulate(folder, module, name, design, kit, parameters, defines=()):
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
+    top = f"{module}_tb"
+    bench_files = [ROOT / "benches" / f"{module}_model.sv", ROOT / "benches" / f"{top}.sv"]
+    overrides = [f"-P{top}.{parameter}={value}" for parameter, value in parameters.items()]
 
     # Compile the testbench with the kit's cell models
     start = time.monotonic()
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", *defines,
-               "-s", "wake_seq_tb", "-o", str(image),
-               *(str(kit / file) for file in KIT_FILES), str(design), *map(str, BENCH_FILES)]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", *defines, *overrides,
+               "-s", top, "-o", str(image),
+               *(str(kit / file) for file in KIT_FILES), str(design), *map(str, bench_files)]
     compiled = run_tool(command, folder / f"{name}_compile.log")
     for line in compiled.stderr.strip().splitlines():
         print(f"  {line}", file=sys.stderr)
@@ -132,7 +159,7 @@ def simulate(folder, name, design, kit, defines=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the sequencer testbench on the RTL and its netlist.")
+    parser = argparse.ArgumentParser(description="Run the logic's testbenches on the RTL and the netlists.")
     parser.add_argument("--log", action="append", default=[],
                         help="read this testbench log instead of running the testbench (repeatable), "
                              "relative to SIGNOFF_DIR unless absolute")
@@ -151,11 +178,22 @@ def main(argv=None):
             kit = kit_folder()
             require_tools("iverilog", "vvp", "yosys")
 
-            # Run the RTL with the forced-state cases, then the netlist without them
-            totals = add_up(simulate(folder, "rtl", RTL, kit), totals)
-            netlist = synthesise(folder)
-            progress(f"synthesised {netlist}")
-            totals = add_up(simulate(folder, "netlist", netlist, kit, ["-DNETLIST"]), totals)
+            # Read the model parameters from the RTL before any run
+            parameters = {}
+            for module, names in MODULES.items():
+                parameters[module] = read_parameters(ROOT / "rtl" / f"{module}.sv", names)
+                for name, value in parameters[module].items():
+                    progress(f"{module}: {name} = {value}")
+
+            # Run each RTL, then each netlist, which skips the forced-state cases
+            for module in MODULES:
+                rtl = ROOT / "rtl" / f"{module}.sv"
+                totals = add_up(simulate(folder, module, f"{module}_rtl", rtl, kit, parameters[module]), totals)
+            for module in MODULES:
+                netlist = synthesise(folder, module)
+                progress(f"synthesised {netlist}")
+                totals = add_up(simulate(folder, module, f"{module}_netlist", netlist, kit, parameters[module],
+                                         ["-DNETLIST"]), totals)
         failures, unknowns = totals
     except InputError as error:
         print(f"seq_bench: error: {error}", file=sys.stderr)

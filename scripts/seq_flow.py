@@ -1,4 +1,4 @@
-# Sequencer place and route
+# Macro logic place and route
 
 import argparse
 import os
@@ -12,8 +12,13 @@ from pathlib import Path
 from bench_files import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "flow" / "wake_seq" / "config.mk"
-CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
+CONFIG = ROOT / "flow" / "signalgain_logic" / "config.mk"
+
+# Cells that the final netlist must hold: one clock gate in each module, and the controller's mode latch
+KEPT_CELLS = [
+    ("clock gates sky130_fd_sc_hd__dlclkp_1", r"sky130_fd_sc_hd__dlclkp_1", 2),
+    ("mode latches sky130_fd_sc_hd__dlxtn", r"sky130_fd_sc_hd__dlxtn_\d+", 1),
+]
 CORNERS = ("slow", "fast")
 
 FINISH_REPORT = "6_finish.rpt"
@@ -196,11 +201,12 @@ def run_flow(make, environment, work, log_folder):
     progress(f"flow finished in {elapsed:.0f} s")
 
 
-def check_clock_gate(netlist):
+def check_kept_cells(netlist):
     text = read_text(netlist)
-    count = len(re.findall(rf"^\s*{CLOCK_GATE}\s", text, flags=re.MULTILINE))
-    if count != 1:
-        raise FlowError(f"{netlist} holds {count} {CLOCK_GATE} cells, not one")
+    for name, cell, wanted in KEPT_CELLS:
+        count = len(re.findall(rf"^\s*{cell}\s", text, flags=re.MULTILINE))
+        if count != wanted:
+            raise FlowError(f"{netlist} holds {count} {name}, not {wanted}")
 
 
 def run_corner_slack(work, environment, variables, report):
@@ -267,14 +273,14 @@ def run():
     reports = Path(variables["REPORTS_DIR"])
     run_flow(make, environment, work, log_folder)
 
-    check_clock_gate(Path(variables["RESULTS_DIR"]) / "6_final.v")
+    check_kept_cells(Path(variables["RESULTS_DIR"]) / "6_final.v")
     slack_report = reports / SLACK_REPORT
     run_corner_slack(work, environment, variables, slack_report)
     return read_figures(reports / FINISH_REPORT, log_folder / ROUTE_LOG, reports / DRC_REPORT, slack_report)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Place and route the wake-up sequencer and print its sign-off figures.")
+    parser = argparse.ArgumentParser(description="Place and route the macro logic and print its sign-off figures.")
     parser.add_argument("--reports", metavar="FOLDER",
                         help=f"read {FINISH_REPORT}, {ROUTE_LOG}, {DRC_REPORT} and {SLACK_REPORT} "
                              "from FOLDER instead of running the flow")

@@ -27,7 +27,7 @@ def read_sweep(path):
         if not fields:
             continue
         if len(fields) != 2:
-            raise InputError(f"{path} line {number} has {len(fields)} columns, not vctrl and gain_db")
+            raise InputError(f"{path} line {number} has {len(fields)} columns, not control and gain_db")
         try:
             row = [float(field) for field in fields]
         except ValueError:
@@ -59,6 +59,31 @@ def check_steps(path, control, line_numbers):
     return nominal
 
 
+def read_origin(path):
+    # Read the absolute gain of the first point
+    lines = [line for line in read_lines(path) if line.strip()]
+    if len(lines) != 1:
+        raise InputError(f"{path} holds {len(lines)} lines, not one gain")
+    try:
+        origin = float(lines[0])
+    except ValueError:
+        raise InputError(f"{path} is not numeric: {lines[0].strip()[:60]!r}")
+    if not np.isfinite(origin):
+        raise InputError(f"{path} holds NaN or infinity")
+    return origin
+
+
+def largest_step(gain, high, low):
+    # Take every step with an end inside the window
+    inside = (gain <= high) & (gain >= low)
+    counted = inside[:-1] | inside[1:]
+    if not counted.any():
+        raise InputError(f"no point lies between {low:g} and {high:g} dB")
+    steps = np.abs(gain[:-1] - gain[1:])
+    index = int(np.flatnonzero(counted)[np.argmax(steps[counted])])
+    return steps[index], index
+
+
 def at_resolution(value, resolution, decimals):
     count = int(round(value / resolution))
     # Print a zero count bare, so that a rise far below the resolution never reads as -0.000
@@ -72,6 +97,9 @@ def main(argv=None):
     parser.add_argument("file", help="sweep file, relative to SIGNOFF_DIR unless absolute")
     parser.add_argument("--resolution", type=float, default=0.001, help="resolution of the drops in dB")
     parser.add_argument("--points", type=int, default=41, help="control points the deck writes")
+    parser.add_argument("--origin", help="file with the absolute gain of the first point, for --window")
+    parser.add_argument("--window", type=float, nargs=2, metavar=("HIGH", "LOW"),
+                        help="print the largest step with an end between these gains in dB")
     arguments = parser.parse_args(argv)
 
     try:
@@ -80,6 +108,10 @@ def main(argv=None):
             raise InputError("--resolution must be positive")
         if arguments.points < 2:
             raise InputError("--points must be at least 2")
+        if (arguments.window is None) != (arguments.origin is None):
+            raise InputError("--window and --origin go together")
+        if arguments.window and not arguments.window[0] > arguments.window[1]:
+            raise InputError("--window takes the high gain first")
         decimals = max(0, -Decimal(str(resolution)).normalize().as_tuple().exponent)
 
         # Read and check the sweep
@@ -96,13 +128,21 @@ def main(argv=None):
         counts = np.rint(drops / resolution).astype(int)
         worst = int(np.argmin(counts))
         progress(f"{np.count_nonzero(counts <= 0)} of {counts.size} steps show no drop at {resolution:g} dB")
+
+        # Find the largest step inside the gain window
+        if arguments.window:
+            absolute = gain + read_origin(resolve(arguments.origin))
+            step_db, step_index = largest_step(absolute, *arguments.window)
+            progress(f"largest step inside the window is {step_db:.4g} dB after {control[step_index]:.6g}")
     except InputError as error:
         print(f"sweep: error: {error}", file=sys.stderr)
         return 1
 
     print(f"min_drop_db = {at_resolution(drops[worst], resolution, decimals)}")
     print(f"range_db = {at_resolution(gain[0] - gain[-1], resolution, decimals)}")
-    print(f"worst_vctrl = {control[worst]:.6g}")
+    print(f"worst_control = {control[worst]:.6g}")
+    if arguments.window:
+        print(f"max_step_db = {step_db:.4g}")
     return 0
 
 

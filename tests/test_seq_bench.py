@@ -1,5 +1,7 @@
-# Sequencer bench script tests
+# Logic bench script tests
 
+import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -8,6 +10,11 @@ from script_run import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import seq_bench  # noqa: E402
+
+PARAMETERS = ["WINDOW", "ATTACK_STEP", "DECAY_WINDOWS"]
 
 CLEAN = (CASES / "seq_bench_clean.txt").read_text()
 CLEAN_SUMMARY = "seq_bench summary: failures=0 unknowns=0 cases=203"
@@ -143,3 +150,57 @@ def test_run_with_wrong_kit_fails(tmp_path, monkeypatch):
     assert result.returncode != 0
     assert "the kit has no" in result.stderr
     assert figures == {}
+
+
+def test_both_modules_add_up(tmp_path):
+    # Sum the sequencer's and the controller's runs on the RTL and the netlist
+    logs = [write_log(tmp_path / "wake_seq_rtl.log", ["seq_bench summary: failures=1 unknowns=0 cases=203"]),
+            CASES / "agc_bench_clean.txt",
+            write_log(tmp_path / "wake_seq_netlist.log", ["seq_bench summary: failures=0 unknowns=2 cases=139"]),
+            tmp_path / "agc_ctrl_netlist.log"]
+    text = (CASES / "agc_bench_clean.txt").read_text()
+    logs[3].write_text(text.replace("failures=0 unknowns=0 cases=32", "failures=4 unknowns=8 cases=32"))
+    result, figures = run(*logs)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"failures": "5", "unknowns": "10"}
+
+
+def test_controller_without_parameters_fails():
+    result, figures = run(CASES / "seq_bench_clean.txt", CASES / "agc_bench_no_parameters.txt")
+    assert result.returncode != 0
+    assert "no testbench summary" in result.stderr
+    assert figures == {}
+
+
+def test_parameters_read_from_rtl():
+    values = seq_bench.read_parameters(CASES / "agc_parameters.sv", PARAMETERS)
+    assert values == {"WINDOW": 6, "ATTACK_STEP": 3, "DECAY_WINDOWS": 12}
+
+
+def test_project_rtl_has_the_parameters():
+    values = seq_bench.read_parameters(ROOT / "rtl" / "agc_ctrl.sv", PARAMETERS)
+    assert list(values) == PARAMETERS
+    assert all(value > 0 for value in values.values())
+
+
+@pytest.mark.parametrize(
+    ("edit", "message"),
+    [
+        (("localparam DECAY_WINDOWS=12;", ""), "has no localparam DECAY_WINDOWS"),
+        (("ATTACK_STEP = 3;", "ATTACK_STEP = 3;\n    localparam int ATTACK_STEP = 4;"), "ATTACK_STEP twice"),
+        (("WINDOW = 6;", "WINDOW = 2 * 3;"), "WINDOW to '2 * 3', not a number"),
+        (("WINDOW = 6;", "WINDOW = -6;"), "not a number"),
+    ],
+)
+def test_bad_parameters_fail(tmp_path, edit, message):
+    text = (CASES / "agc_parameters.sv").read_text()
+    assert text.count(edit[0]) == 1
+    path = tmp_path / "agc_ctrl.sv"
+    path.write_text(text.replace(*edit))
+    with pytest.raises(seq_bench.InputError, match=re.escape(message)):
+        seq_bench.read_parameters(path, PARAMETERS)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(seq_bench.InputError, match="can't read"):
+        seq_bench.read_parameters(tmp_path / "agc_ctrl.sv", PARAMETERS)

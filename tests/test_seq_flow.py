@@ -1,11 +1,17 @@
-# Sequencer flow script tests
+# Logic flow script tests
 
+import sys
 from pathlib import Path
+
+import pytest
 
 from script_run import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import seq_flow  # noqa: E402
 
 # Flow file names and the cases that stand in for them
 REPORTS = {
@@ -240,3 +246,27 @@ def test_flow_in_tracked_folder_fails(tmp_path, monkeypatch):
     assert result.returncode != 0
     assert "tracked folders" in result.stderr
     assert not (ROOT / "rtl" / "seq_flow").exists()
+
+
+def test_final_netlist_keeps_gates_and_latch():
+    seq_flow.check_kept_cells(CASES / "seq_flow_final.v")
+
+
+@pytest.mark.parametrize(
+    ("old", "new", "message"),
+    [
+        ("sky130_fd_sc_hd__dlclkp_1 \\controller", "sky130_fd_sc_hd__dlclkp_2 \\controller",
+         "holds 1 clock gates sky130_fd_sc_hd__dlclkp_1, not 2"),
+        ("sky130_fd_sc_hd__dlxtn_2 ", "sky130_fd_sc_hd__dlxtp_1 ",
+         "holds 0 mode latches sky130_fd_sc_hd__dlxtn, not 1"),
+        ("sky130_fd_sc_hd__and2_1 ", "sky130_fd_sc_hd__dlxtn_1 ",
+         "holds 2 mode latches sky130_fd_sc_hd__dlxtn, not 1"),
+    ],
+)
+def test_final_netlist_with_wrong_cells_fails(tmp_path, old, new, message):
+    text = (CASES / "seq_flow_final.v").read_text()
+    assert text.count(old) == 1
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text(text.replace(old, new))
+    with pytest.raises(seq_flow.FlowError, match=message):
+        seq_flow.check_kept_cells(netlist)

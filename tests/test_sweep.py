@@ -24,14 +24,14 @@ def write_curve(path, drops, start=20.0):
 def test_falling_curve():
     result, figures = run(CASES / "sweep_falling.txt")
     assert result.returncode == 0, result.stderr
-    assert figures == {"min_drop_db": "0.137", "range_db": "46.887", "worst_vctrl": "0.325"}
+    assert figures == {"min_drop_db": "0.137", "range_db": "46.887", "worst_control": "0.325"}
 
 
 def test_single_rise():
     result, figures = run(CASES / "sweep_rise.txt")
     assert result.returncode == 0, result.stderr
     assert figures["min_drop_db"] == "-0.002"
-    assert figures["worst_vctrl"] == "0.65"
+    assert figures["worst_control"] == "0.65"
 
 
 def test_larger_rise_wins_in_both_orders(tmp_path):
@@ -43,7 +43,7 @@ def test_larger_rise_wins_in_both_orders(tmp_path):
         result, figures = run(write_curve(tmp_path / "curve.txt", drops))
         assert result.returncode == 0, result.stderr
         assert figures["min_drop_db"] == "-0.005"
-        assert figures["worst_vctrl"] == expected
+        assert figures["worst_control"] == expected
 
 
 def test_flat_region_reads_zero(tmp_path):
@@ -52,7 +52,7 @@ def test_flat_region_reads_zero(tmp_path):
     result, figures = run(write_curve(tmp_path / "flat.txt", drops))
     assert result.returncode == 0, result.stderr
     assert figures["min_drop_db"] == "0"
-    assert figures["worst_vctrl"] == "0.2"
+    assert figures["worst_control"] == "0.2"
     assert figures["range_db"] == "44.000"
 
 
@@ -139,3 +139,46 @@ def test_missing_point_fails(tmp_path):
     result, figures = run(path)
     assert result.returncode != 0
     assert "control step" in result.stderr
+
+
+def write_codes(path, gains):
+    # Write a code sweep relative to its first gain, and its origin beside it
+    path.write_text("".join(f"{code} {gain - gains[0]:.6f}\n" for code, gain in enumerate(gains)))
+    origin = path.with_name("origin.txt")
+    origin.write_text(f"{gains[0]:.6f}\n")
+    return path, origin
+
+
+def test_largest_step_inside_window_in_both_orders(tmp_path):
+    # A 0.9 dB and a 0.6 dB step inside the window, swapped between runs
+    for first, second, expected_code in ((0.9, 0.6, "after 3"), (0.6, 0.9, "after 5")):
+        gains = [26.0, 23.0, 20.3, 19.9, 19.9 - first, 19.5, 19.5 - second, 19.2, 18.9]
+        curve, origin = write_codes(tmp_path / "codes.txt", gains)
+        result, figures = run(curve, "--points", "9", "--origin", origin, "--window", "20", "-20")
+        assert result.returncode == 0, result.stderr
+        assert figures["max_step_db"] == "0.9"
+        assert expected_code in result.stderr
+
+
+def test_steps_outside_window_are_left_out(tmp_path):
+    # The 9 dB and 0.8 dB falls at the top end outside the window on both sides
+    gains = [30.0, 21.0, 20.2, 19.6, 19.1, 18.7]
+    curve, origin = write_codes(tmp_path / "codes.txt", gains)
+    result, figures = run(curve, "--points", "6", "--origin", origin, "--window", "20", "-20")
+    assert result.returncode == 0, result.stderr
+    assert figures["max_step_db"] == "0.6"
+
+
+def test_window_needs_its_origin(tmp_path):
+    curve, origin = write_codes(tmp_path / "codes.txt", [25.0, 10.0, -25.0])
+    result, figures = run(curve, "--points", "3", "--window", "20", "-20")
+    assert result.returncode != 0
+    assert "max_step_db" not in figures
+
+
+def test_garbled_origin_fails(tmp_path):
+    curve, origin = write_codes(tmp_path / "codes.txt", [25.0, 10.0, -25.0])
+    origin.write_text("gain 25\n")
+    result, figures = run(curve, "--points", "3", "--origin", origin, "--window", "20", "-20")
+    assert result.returncode != 0
+    assert "max_step_db" not in figures

@@ -1,6 +1,7 @@
 * Behavioural stand-in for the analog top
 
-.subckt signalgain_analog VDD VSS INP INN VCTRL OUTP OUTN IBIAS EN FAST
+.subckt signalgain_analog VDD VSS INP INN VCTRL OUTP OUTN IBIAS EN FAST LOOP CLEAR HIGH LOW
++ GAIN_0_ GAIN_1_ GAIN_2_ GAIN_3_ GAIN_4_ GAIN_5_ GAIN_6_ GAIN_7_
 * pin loads
 RBIAS IBIAS VSS 10k
 RINP INP VSS 1meg

@@ -1,12 +1,13 @@
-# Wake-up sequencer flow
+# Macro logic flow
 
-export DESIGN_NAME = wake_seq
+export DESIGN_NAME = signalgain_logic
 export PLATFORM = sky130hd
 
 # Locate the sources from this file
-WAKE_SEQ_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
-export VERILOG_FILES = $(abspath $(WAKE_SEQ_FLOW)/../../rtl/wake_seq.sv)
-export SDC_FILE = $(WAKE_SEQ_FLOW)/constraint.sdc
+LOGIC_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+LOGIC_RTL := $(abspath $(LOGIC_FLOW)/../../rtl)
+export VERILOG_FILES = $(LOGIC_RTL)/signalgain_logic.sv $(LOGIC_RTL)/wake_seq.sv $(LOGIC_RTL)/agc_ctrl.sv
+export SDC_FILE = $(LOGIC_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Repair and time both corners
@@ -16,14 +17,15 @@ export SLOW_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Keep the clock gate at its drawn size
+# Keep the clock gates at their drawn size
 # The resizer would otherwise be free to swap dlclkp_1 for a stronger cell of the same footprint.
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dlclkp_4
 
 # Size the floorplan
-# The core is 50 um square, so that the stock grid places two straps on met4 and two on met5.
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+# The core is 60 um square, about a third filled by both modules, so that the stock grid still
+# places two straps on met4 and two on met5.
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 5 5 65 65
 
 # Fix the router's seed and the threads
 export OR_SEED = 7

@@ -1,0 +1,75 @@
+Signalgain gain loop
+
+.include $ROOT/cells/signalgain_analog.spice
+* Run the gain controller's netlist in Icarus through d_cosim. Its kit cells as
+* transistors made a 2 us whole-circuit run about eight times slower, which this
+* bench at every corner can't carry. The power bench runs them as transistors.
+.include $ROOT/build/agc_ctrl/signalgain_cosim.spice
+
+* Use Gear integration, as in the wake bench. The default tolerance and the KLU
+* solver cut the run time by more than half against the wake bench's settings,
+* and the sequencer's count and the loop's code sequence were checked at half
+* the step.
+.param maxstep=2n tol=1e-3
+.csparam maxstep={maxstep}
+.csparam vsupply={vdd}
+.options method=gear reltol={tol} klu
+
+* tone levels and their switching times
+.param weak=7.5m strong=50m start=2.7u rise=19u fall=31u stop=53u
+.csparam start={start}
+.csparam rise={rise}
+.csparam fall={fall}
+.csparam stop={stop}
+.param edge=1n
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Ib vref ib 20u
+
+* Hold the VCTRL pin at its minimum-gain end, which loop mode must ignore.
+Vctrl vctrl 0 1.2
+
+* loop mode selected before EN rises, clock from the system
+Vagc agc 0 {vdd}
+Vhold hold 0 0
+Ven en 0 pwl(0 0 1.013u 0 1.014u {vdd})
+Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+
+* 15 mV input offset and the tone, stepped at zero crossings
+Venv envelope 0 pwl(0 0 {start} 0 {start + edge} {weak} {rise} {weak} {rise + edge} {strong}
++ {fall} {strong} {fall + edge} {weak})
+Bip ip 0 v = 0.9075 + v(envelope) * sin(2 * pi * 10e6 * (time - {start}))
+Bin in 0 v = 0.8925 - v(envelope) * sin(2 * pi * 10e6 * (time - {start}))
+Rsp ip inp 100
+Rsn in inn 100
+
+* device and ADC load
+X1 vdd 0 inp inn vctrl outp outn ib en clk ready agc hold
++ gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 signalgain_cosim
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+set num_threads=1
+save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
+tran 1n $&stop 0 $&maxstep
+
+* check that the offset loop released the controller
+let half = vsupply / 2
+let ready_rise = 0
+meas tran ready_rise when v(ready)=half rise=1
+if ready_rise = 0
+  echo "error: READY has not risen"
+end
+
+* write the output and the code for the loop's figures
+echo "$&start $&rise $&fall $&stop" > agc_times.txt
+linearize outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
+let outd = v(outp) - v(outn)
+set wr_singlescale
+wrdata agc_wave.txt outd ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
+.endc
+
+.end
