@@ -4,7 +4,7 @@
 
 module agc_ctrl_model #(
     parameter int WINDOW = 0,
-    parameter int ATTACK_STEP = 0,
+    parameter int ATTACK_BOOSTS = 0,
     parameter int DECAY_WINDOWS = 0
 ) (
     input  logic       CLK,
@@ -27,6 +27,7 @@ module agc_ctrl_model #(
     integer code;
     integer cycle;
     integer quiet_windows;
+    integer boost;
 
     // Take the mode as EN rises
     always @(posedge EN) mode = AGC;
@@ -39,6 +40,7 @@ module agc_ctrl_model #(
             code = 0;
             cycle = 0;
             quiet_windows = 0;
+            boost = 0;
             hold_seen = 1'b0;
             high_seen = 1'b0;
             low_seen = 1'b0;
@@ -47,11 +49,14 @@ module agc_ctrl_model #(
             // Step the code on the flags taken at the edge before
             if (step_due) begin
                 if (high_seen) begin
-                    code = (code + ATTACK_STEP > 255) ? 255 : code + ATTACK_STEP;
+                    code = (code + (1 << boost) > 255) ? 255 : code + (1 << boost);
+                    boost = (boost < ATTACK_BOOSTS - 1) ? boost + 1 : boost;
                     quiet_windows = 0;
                 end else if (low_seen) begin
+                    boost = 0;
                     quiet_windows = 0;
                 end else begin
+                    boost = 0;
                     quiet_windows++;
                     if (quiet_windows == DECAY_WINDOWS) begin
                         code = (code > 0) ? code - 1 : 0;
@@ -59,6 +64,9 @@ module agc_ctrl_model #(
                     end
                 end
             end
+
+            // Restart the attack step while READY is low
+            if (!READY) boost = 0;
 
             // Take the flags at the end of a window, with HOLD from the edge before
             step_due = READY && cycle == WINDOW - 1 && !hold_seen;

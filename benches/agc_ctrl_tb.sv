@@ -4,7 +4,7 @@
 
 module agc_ctrl_tb #(
     parameter int WINDOW = 0,
-    parameter int ATTACK_STEP = 0,
+    parameter int ATTACK_BOOSTS = 0,
     parameter int DECAY_WINDOWS = 0
 );
 
@@ -39,6 +39,7 @@ module agc_ctrl_tb #(
     int level = 0;
     bit stuck = 1'b0;
     int seed = SEED;
+    int boost = 0;
 
 `ifdef NETLIST
     agc_ctrl dut (
@@ -77,7 +78,7 @@ module agc_ctrl_tb #(
 
     agc_ctrl_model #(
         .WINDOW       (WINDOW),
-        .ATTACK_STEP  (ATTACK_STEP),
+        .ATTACK_BOOSTS(ATTACK_BOOSTS),
         .DECAY_WINDOWS(DECAY_WINDOWS)
     ) model (
         .CLK  (CLK),
@@ -185,9 +186,20 @@ module agc_ctrl_tb #(
         return 3.0 + 7.0 * (index % 6) + 50.0 * ((index / 6) % 2);
     endfunction
 
+    // Find the code after a run of HIGH windows from the present boost
     function automatic int raised(input int code, input int windows);
-        return (code + windows * ATTACK_STEP > 255) ? 255 : code + windows * ATTACK_STEP;
+        int step = 1 << boost;
+        for (int number = 0; number < windows; number++) begin
+            code = (code + step > 255) ? 255 : code + step;
+            if (step < 1 << (ATTACK_BOOSTS - 1)) step *= 2;
+        end
+        return code;
     endfunction
+
+    task automatic attack(inout int code);
+        code = raised(code, 1);
+        if (boost < ATTACK_BOOSTS - 1) boost++;
+    endtask
 
     task automatic expect_outputs(input int gain, input bit clear, input bit loop, input string name);
         check(GAIN === gain[7:0] && CLEAR === clear && LOOP === loop,
@@ -199,6 +211,7 @@ module agc_ctrl_tb #(
     // The task ends on the first edge after READY, which opens phase 1, where every window run starts.
     task automatic start(input bit mode, input realtime phase, input string name);
         AGC = mode;
+        boost = 0;
         at_phase(phase);
         EN = 1'b1;
         #SETTLE;
@@ -256,14 +269,16 @@ module agc_ctrl_tb #(
     endtask
 
     // Run windows at one level and check the code after each
-    task automatic windows(input int window_level, input int count, input int first_code,
+    task automatic windows(input int window_level, input int count, inout int code,
                            input int step_every, input int step, input string name);
-        int expected = first_code;
         for (int number = 1; number <= count; number++) begin
             window(window_level);
-            if (step_every > 0 && number % step_every == 0)
-                expected = step > 0 ? raised(expected, 1) : (expected > 0 ? expected - 1 : 0);
-            expect_outputs(expected, 1'b1, 1'b1, $sformatf("%s, window %0d", name, number));
+            if (window_level < 2) boost = 0;
+            if (step_every > 0 && number % step_every == 0) begin
+                if (step > 0) attack(code);
+                else if (code > 0) code--;
+            end
+            expect_outputs(code, 1'b1, 1'b1, $sformatf("%s, window %0d", name, number));
         end
     endtask
 
@@ -292,17 +307,20 @@ module agc_ctrl_tb #(
         int lowest;
         int highest;
         int held;
+        int top_step;
+        int decay_codes;
+        int top_steps;
 
         $timeformat(-9, 2, " ns", 0);
 
         // Refuse to run without the controller's parameters
-        if (WINDOW < 3 || ATTACK_STEP < 1 || DECAY_WINDOWS < 1) begin
-            $display("seq_bench: agc_ctrl parameters missing: WINDOW=%0d ATTACK_STEP=%0d DECAY_WINDOWS=%0d",
-                     WINDOW, ATTACK_STEP, DECAY_WINDOWS);
+        if (WINDOW < 3 || ATTACK_BOOSTS < 1 || DECAY_WINDOWS < 1) begin
+            $display("seq_bench: agc_ctrl parameters missing: WINDOW=%0d ATTACK_BOOSTS=%0d DECAY_WINDOWS=%0d",
+                     WINDOW, ATTACK_BOOSTS, DECAY_WINDOWS);
             $finish;
         end
-        $display("seq_bench: agc_ctrl with WINDOW=%0d ATTACK_STEP=%0d DECAY_WINDOWS=%0d",
-                 WINDOW, ATTACK_STEP, DECAY_WINDOWS);
+        $display("seq_bench: agc_ctrl with WINDOW=%0d ATTACK_BOOSTS=%0d DECAY_WINDOWS=%0d",
+                 WINDOW, ATTACK_BOOSTS, DECAY_WINDOWS);
 
         // Start with EN high and every register unknown
         repeat (4) @(posedge CLK);
@@ -365,23 +383,25 @@ module agc_ctrl_tb #(
         // Attack to the top and stay there
         cases++;
         start(1'b1, 40.0, "attack");
-        top_windows = (255 + ATTACK_STEP - 1) / ATTACK_STEP;
+        for (top_windows = 1; top_windows < 255 && raised(0, top_windows) < 255; top_windows++);
         window(0);
         expect_code(0, "attack, saturation at 0");
-        windows(2, top_windows + 2, 0, 1, 1, "attack");
+        code = 0;
+        windows(2, top_windows + 2, code, 1, 1, "attack");
         report_group("attack");
 
         // Decay from the top, and restart the quiet count on a flag
         cases++;
-        code = 255;
         for (int number = 0; number < 2 * DECAY_WINDOWS; number++) window(0);
+        boost = 0;
         code -= 2;
         expect_code(code, "decay by two");
         window(2);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "attack from an odd code");
         for (int number = 0; number < DECAY_WINDOWS - 1; number++) window(0);
         window(1);
+        boost = 0;
         for (int number = 0; number < DECAY_WINDOWS - 1; number++) window(0);
         expect_code(code, "quiet count restarted by LOW");
         window(0);
@@ -389,10 +409,11 @@ module agc_ctrl_tb #(
         expect_code(code, "decay after the restart by LOW");
         for (int number = 0; number < DECAY_WINDOWS - 1; number++) window(0);
         window(2);
-        code = raised(code, 1);
+        attack(code);
         for (int number = 0; number < DECAY_WINDOWS - 1; number++) window(0);
         expect_code(code, "quiet count restarted by HIGH");
         window(0);
+        boost = 0;
         code--;
         expect_code(code, "decay after the restart by HIGH");
         report_group("decay steps");
@@ -404,10 +425,9 @@ module agc_ctrl_tb #(
 
         // Freeze the code with HOLD raised and dropped at several phases
         cases++;
-        windows(2, 40, 0, 1, 1, "attack before HOLD");
-        code = raised(0, 40);
+        windows(2, 12, code, 1, 1, "attack before HOLD");
         window(2, 0, 30.0, 1'b1);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "HOLD raised in the first CLEAR cycle, a window late");
         for (int number = 0; number < 3; number++) begin
             window(2);
@@ -418,29 +438,29 @@ module agc_ctrl_tb #(
             expect_code(code, $sformatf("HOLD against quiet windows, window %0d", number + 1));
         end
         window(2, 1, 64.5, 1'b0);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "HOLD dropped in the second CLEAR cycle");
         window(2, 1, 30.0, 1'b1);
         expect_code(code, "HOLD raised in the second CLEAR cycle");
         window(2, WINDOW - 2, 64.5, 1'b0);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "HOLD dropped in the next to last cycle");
         window(2, WINDOW - 2, 81.3, 1'b1);
         expect_code(code, "HOLD raised in the next to last cycle");
         window(2, WINDOW - 1, 17.7, 1'b0);
         expect_code(code, "HOLD dropped in the last cycle, a window late");
         window(2);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "attack after HOLD");
         window(2, WINDOW - 1, 40.0, 1'b1);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "HOLD raised in the last cycle, a window late");
         window(2);
         expect_code(code, "HOLD against HIGH after a late rise");
         window(2, 0, 50.0, 1'b0);
         expect_code(code, "HOLD dropped in the first CLEAR cycle, a window late");
         window(2);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "attack after HOLD dropped in the first CLEAR cycle");
         report_group("HOLD");
 
@@ -448,9 +468,10 @@ module agc_ctrl_tb #(
         // A quiet window decays the code once DECAY_WINDOWS of them have passed since the last flag.
         cases++;
         window(2);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "attack before single flags");
         peak_window(2, 1, 50.0);
+        boost = 0;
         expect_code(code - 1 / DECAY_WINDOWS, "HIGH set in the second CLEAR cycle");
         peak_window(2, 0, GUARD_AFTER);
         expect_code(code - 2 / DECAY_WINDOWS, "quiet window before HIGH in the first CLEAR cycle");
@@ -458,10 +479,10 @@ module agc_ctrl_tb #(
         code -= 3 / DECAY_WINDOWS;
         expect_code(code, "HIGH set in the first CLEAR cycle, just after the last edge");
         peak_window(2, WINDOW - 1, PERIOD - GUARD_BEFORE);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "HIGH set just before the window's last edge");
         peak_window(2, 2, GUARD_AFTER);
-        code = raised(code, 1);
+        attack(code);
         expect_code(code, "HIGH set just after CLEAR falls");
         report_group("flags against CLEAR");
 
@@ -482,6 +503,64 @@ module agc_ctrl_tb #(
         stop(12.0, "VCTRL mode after AGC fell");
         report_group("AGC while EN is high");
 
+        // Double the attack step in a run of HIGH windows, up to its top
+        cases++;
+        start(1'b1, 27.0, "boost");
+        code = 0;
+        for (int number = 0; number < ATTACK_BOOSTS + 1; number++) begin
+            window(2);
+            code += 1 << (number < ATTACK_BOOSTS ? number : ATTACK_BOOSTS - 1);
+            expect_code(code, $sformatf("boost, HIGH window %0d in a row", number + 1));
+        end
+
+        // Restart the step at one code after a single window without HIGH
+        cases++;
+        window(1);
+        expect_code(code, "boost, LOW window");
+        window(2);
+        code++;
+        expect_code(code, "boost, HIGH window after a LOW window");
+        for (int number = 0; number < DECAY_WINDOWS; number++) window(0);
+        code--;
+        expect_code(code, "boost, decay");
+        window(2);
+        code++;
+        expect_code(code, "boost, HIGH window after a decay");
+        if (ATTACK_BOOSTS > 1) boost = 1;
+
+        // Keep the step across windows frozen by HOLD
+        // HOLD raised in phase 0 freezes the next window, and dropped there frees the one after.
+        cases++;
+        window(2, 0, 30.0, 1'b1);
+        attack(code);
+        expect_code(code, "boost, HIGH window before HOLD");
+        window(0);
+        window(1, 0, 30.0, 1'b0);
+        expect_code(code, "boost, quiet and LOW windows under HOLD");
+        window(2);
+        attack(code);
+        expect_code(code, "boost, HIGH window after HOLD");
+
+        // Saturate at 255 from 250 with the step at its top
+        // Restart the step and decay first to the code from which a run of HIGH windows meets 250 exactly.
+        cases++;
+        top_step = 1 << (ATTACK_BOOSTS - 1);
+        window(1);
+        boost = 0;
+        expect_code(code, "boost, LOW window before the run to 250");
+        decay_codes = ((code - (250 - top_step + 1)) % top_step + top_step) % top_step;
+        windows(0, DECAY_WINDOWS * decay_codes, code, DECAY_WINDOWS, -1,
+                "boost, decay before the run to 250");
+        windows(2, ATTACK_BOOSTS - 1 + (250 - code - top_step + 1) / top_step, code, 1, 1,
+                "boost, run to 250");
+        expect_code(250, "boost, 250 reached");
+        window(2);
+        code = 250 + top_step > 255 ? 255 : 250 + top_step;
+        expect_code(code, "boost, saturation from 250");
+        windows(2, 2, code, 1, 1, "boost, saturation at 255");
+        stop(61.0, "boost");
+        report_group("boost");
+
         // Run random levels and HOLD against the model
         cases++;
         start(1'b1, 44.0, "random");
@@ -489,9 +568,10 @@ module agc_ctrl_tb #(
         lowest = 255;
         highest = 0;
         held = 0;
+        top_steps = 0;
         for (int number = 0; number < RANDOM_WINDOWS; number++) begin
             choice = $unsigned($random(seed)) % 8;
-            window_level = choice < 3 ? 2 : (choice < 5 ? 1 : 0);
+            window_level = choice < 4 ? 2 : (choice < 6 ? 1 : 0);
             if ($unsigned($random(seed)) % 4 == 0)
                 window(window_level, $unsigned($random(seed)) % WINDOW,
                        GUARD_AFTER + ($unsigned($random(seed)) % 880) / 10.0, !HOLD);
@@ -500,9 +580,10 @@ module agc_ctrl_tb #(
             if (model_gain < lowest) lowest = model_gain;
             if (model_gain > highest) highest = model_gain;
             if (HOLD) held++;
+            if (model.boost == ATTACK_BOOSTS - 1) top_steps++;
         end
-        $display("seq_bench: random levels: codes %0d to %0d, HOLD high in %0d of %0d windows",
-                 lowest, highest, held, RANDOM_WINDOWS);
+        $display("seq_bench: random levels: codes %0d to %0d, HOLD high in %0d of %0d windows, top step in %0d",
+                 lowest, highest, held, RANDOM_WINDOWS, top_steps);
         stop(88.0, "random");
         report_group("random levels");
 

@@ -14,11 +14,12 @@ module agc_ctrl (
 );
 
     localparam int WINDOW = 4;
-    localparam int ATTACK_STEP = 4;
+    localparam int ATTACK_BOOSTS = 4;
     localparam int DECAY_WINDOWS = 1;
 
     localparam int PHASE_BITS = WINDOW > 2 ? $clog2(WINDOW) : 1;
     localparam int QUIET_BITS = DECAY_WINDOWS > 2 ? $clog2(DECAY_WINDOWS) : 1;
+    localparam int BOOST_BITS = ATTACK_BOOSTS > 2 ? $clog2(ATTACK_BOOSTS) : 1;
     localparam logic [8:0] TOP = 9'd255;
 
     logic                  mode;
@@ -26,6 +27,7 @@ module agc_ctrl (
     logic                  hold_sync;
     logic [PHASE_BITS-1:0] phase;
     logic [QUIET_BITS-1:0] quiet;
+    logic [BOOST_BITS-1:0] boost;
     logic                  last_edge;
     logic                  high_sample;
     logic                  low_sample;
@@ -93,7 +95,21 @@ module agc_ctrl (
         end
     end
 
-    assign raised = {1'b0, GAIN} + 9'(ATTACK_STEP);
+    // Double the attack step in each HIGH window in a row
+    // A lone HIGH window moves the code by one, so the loop settles in single codes where the gain
+    // curve is steep, while a run of HIGH windows still crosses the flat low codes quickly.
+    assign raised = {1'b0, GAIN} + (9'd1 << boost);
+
+    always_ff @(posedge gated_clock or negedge EN) begin
+        if (!EN)
+            boost <= '0;
+        else if (!READY)
+            boost <= '0;
+        else if (step_due && !high_sample)
+            boost <= '0;
+        else if (step_due && boost != BOOST_BITS'(ATTACK_BOOSTS - 1))
+            boost <= boost + 1'b1;
+    end
 
     // Step the code on the edge after the samples
     always_ff @(posedge gated_clock or negedge EN) begin

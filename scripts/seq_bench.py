@@ -17,7 +17,7 @@ KIT_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
 # Each module's testbench, and the parameters that its model takes from the RTL
 MODULES = {
     "wake_seq": [],
-    "agc_ctrl": ["WINDOW", "ATTACK_STEP", "DECAY_WINDOWS"],
+    "agc_ctrl": ["WINDOW", "ATTACK_BOOSTS", "DECAY_WINDOWS"],
 }
 
 SUMMARY = re.compile(r"seq_bench summary: failures=(\d+) unknowns=(\d+) cases=(\d+)")

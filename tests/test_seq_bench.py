@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import seq_bench  # noqa: E402
 
-PARAMETERS = ["WINDOW", "ATTACK_STEP", "DECAY_WINDOWS"]
+PARAMETERS = ["WINDOW", "ATTACK_BOOSTS", "DECAY_WINDOWS"]
 
 CLEAN = (CASES / "seq_bench_clean.txt").read_text()
 CLEAN_SUMMARY = "seq_bench summary: failures=0 unknowns=0 cases=203"
@@ -159,7 +159,7 @@ def test_both_modules_add_up(tmp_path):
             write_log(tmp_path / "wake_seq_netlist.log", ["seq_bench summary: failures=0 unknowns=2 cases=139"]),
             tmp_path / "agc_ctrl_netlist.log"]
     text = (CASES / "agc_bench_clean.txt").read_text()
-    logs[3].write_text(text.replace("failures=0 unknowns=0 cases=32", "failures=4 unknowns=8 cases=32"))
+    logs[3].write_text(text.replace("failures=0 unknowns=0 cases=36", "failures=4 unknowns=8 cases=36"))
     result, figures = run(*logs)
     assert result.returncode == 0, result.stderr
     assert figures == {"failures": "5", "unknowns": "10"}
@@ -174,7 +174,7 @@ def test_controller_without_parameters_fails():
 
 def test_parameters_read_from_rtl():
     values = seq_bench.read_parameters(CASES / "agc_parameters.sv", PARAMETERS)
-    assert values == {"WINDOW": 6, "ATTACK_STEP": 3, "DECAY_WINDOWS": 12}
+    assert values == {"WINDOW": 6, "ATTACK_BOOSTS": 3, "DECAY_WINDOWS": 12}
 
 
 def test_project_rtl_has_the_parameters():
@@ -187,7 +187,7 @@ def test_project_rtl_has_the_parameters():
     ("edit", "message"),
     [
         (("localparam DECAY_WINDOWS=12;", ""), "has no localparam DECAY_WINDOWS"),
-        (("ATTACK_STEP = 3;", "ATTACK_STEP = 3;\n    localparam int ATTACK_STEP = 4;"), "ATTACK_STEP twice"),
+        (("ATTACK_BOOSTS = 3;", "ATTACK_BOOSTS = 3;\n    localparam int ATTACK_BOOSTS = 4;"), "ATTACK_BOOSTS twice"),
         (("WINDOW = 6;", "WINDOW = 2 * 3;"), "WINDOW to '2 * 3', not a number"),
         (("WINDOW = 6;", "WINDOW = -6;"), "not a number"),
     ],

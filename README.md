@@ -2,15 +2,19 @@
 
 Signalgain is a SKY130 hard macro for the baseband of a radio receiver. It is a differential variable-gain amplifier placed ahead of the channel ADC, with one analog control voltage that sets the gain continuously from +20 dB at 0.2 V to -20 dB at 1.2 V. The gain is tuned by pseudo-current steering (Kong et al., Wideband Variable-Gain Amplifiers Based on a Pseudo-Current-Steering Gain-Tuning Technique, Section III.C). A DC-offset-cancellation loop, a bias mirror, a low-threshold source-follower output for 2 pF per side, power-down and a synthesised wake-up sequencer complete it. The macro runs from one 1.62 to 1.98 V supply over -40 to 85 C.
 
+The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pin sets the gain, as in the first circuit. In loop mode an on-chip gain-control loop holds the output at the level of the HD3 row, 400 mVpp differential times VDD over 1.8 V, for 10 MHz inputs of 30 to 200 mVpp: a detector on the outputs, a synthesised controller and a DAC on the steering gates.
+
 ```
-          VCTRL                                         FAST
-            |                                             |
+          VCTRL --> gain_dac (pass gate in VCTRL mode) --VG    FAST
+                        ^ GAIN[7:0]                    |        |
  INP --> vga_stage --VP/VN--> post_amp --AP/AN--> out_buffer --+--> OUTP
  INN -->  (steering)           (R loads)           (LVT SF)    +--> OUTN
             ^                                                  |
             +-------------- dcoc (integrating OTA) <-----------+
+                                                               |
+         agc_ctrl <-- HIGH, LOW -- agc_det (AC-coupled comparators, flag latches)
  IBIAS --> bias_gen --> every tail and sink, off while EN is low
- CLK, EN --> wake_seq (sky130_fd_sc_hd cells) --> FAST, READY
+ CLK, EN --> wake_seq --> FAST, READY --> agc_ctrl (AGC, HOLD) --> GAIN, CLEAR, LOOP
 ```
 
 ## Results
@@ -102,14 +106,17 @@ The pictures were drawn from the GDS by `make plots` (`scripts/layout_plot.py`, 
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog blocks and wake_seq |
-| INP, INN | in | differential input at 0.9 V common mode, from the driving stage; every biased device keeps 50 mV of saturation margin from 0.825 V (ss, -40 C, 1.62 V) up to at least 1.6 V, the top of the `headroom` sweep |
-| VCTRL | in | gain control, 0.2 V for maximum gain to 1.2 V for minimum gain |
+| VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog blocks and the logic |
+| INP, INN | in | differential input at 0.9 V common mode, from the driving stage; the gain curve moves one for one with the input common mode, and the gain limits hold from 0.85 to 0.95 V (rows `gain_cm_max` and `gain_cm_min`); every biased device keeps 50 mV of saturation margin from 0.825 V (ss, -40 C, 1.62 V) up to at least 1.6 V, the top of the `headroom` sweep |
+| VCTRL | in | gain control in VCTRL mode, 0.2 V for maximum gain to 1.2 V for minimum gain; ignored in loop mode |
 | OUTP, OUTN | out | to the ADC, 2 pF per side; the common mode follows VDD and the corner, 0.36 V at ss, 85 C, 1.62 V, 0.37 V at ss, -40 C, 1.62 V, 0.62 V at tt, 27 C, 1.8 V and 0.88 V at ff, -40 C, 1.98 V |
 | IBIAS | in | 20 uA sunk into an NMOS diode; it comes from the system's reference, so it is not part of the supply figures |
-| EN | in | high enables; low powers every block down, stops the clock and resets wake_seq; must be low until VDD is valid |
+| EN | in | high enables; low powers every block down, stops the clock and resets wake_seq and agc_ctrl; must be low until VDD is valid |
 | CLK | in | 10 MHz from the system |
 | READY | out | high once the offset loop is released, after two synchroniser edges and 15 counted edges of CLK, so 1.6 to 1.7 us after EN rises depending on its phase against CLK |
+| AGC | in | mode select, latched when EN rises and held until EN falls: high for loop mode, low for VCTRL mode |
+| HOLD | in | high freezes the loop's gain code, for example during a received burst; taken through one synchroniser flip-flop |
+| GAIN[7:0] | out | the loop's gain code, 0 at maximum gain; 0 while EN is low, in VCTRL mode and until READY rises |
 
 The common-mode figures come from the `headroom` bench in the sign-off run above (vga_stage and post_amp extracted, the rest schematic). In that run READY rose 1.638 us after EN at every corner in the `wake` bench, and 1.651 us after EN in the `power` bench, whose EN edge comes 13 ns earlier against CLK. The convergence run in the note on flip-flops losing state gave the same count and release at half the time step at every corner.
 
@@ -136,11 +143,11 @@ Four targets are kept out of CI. `make crossings` runs the shortest bench of eac
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the two levels above them (`signalgain_analog`, `signalgain`) |
 | `layout/` | the Magic Tcl scripts that draw `vga_stage` and `post_amp` |
-| `rtl/`, `synth/` | the wake-up sequencer and its Yosys script |
-| `flow/` | the OpenROAD flow configuration and constraints of the sequencer |
-| `benches/` | the ngspice testbenches that the sign-off configurations run, the sequencer's testbench and reference model, and the crossing configuration |
+| `rtl/`, `synth/` | the wake-up sequencer, the gain controller, their wrapper for the flow, and their Yosys scripts |
+| `flow/` | the OpenROAD flow configuration and constraints of the whole logic |
+| `benches/` | the ngspice testbenches that the sign-off configurations run, the logic's testbenches and reference models, and the crossing configuration |
 | `model/` | the Python model, the block simulations that give its parameters, the bench that compares it with the transistors, and the long records |
-| `scripts/` | the HD3, sweep, headroom and noise-group measurements, the sequencer's bench and flow commands, the netlist converter, the results and datasheet tables, and the pictures |
+| `scripts/` | the HD3, sweep, loop, headroom and noise-group measurements, the logic's bench and flow commands, the netlist converter and the d_cosim wrapper, the results and datasheet tables, and the pictures |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `tests/` | unit tests of the scripts and the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the crossing runs, the model records, notes on each design failure and the pictures |
