@@ -80,7 +80,7 @@ typical: seq layout
 # Run the shortest benches at the crossings, outside CI
 CROSSINGS := ss_n40C_1v98_low,ss_n40C_1v62_low,ff_085C_1v62_low,ss_085C_1v62_low,ff_n40C_1v98_high
 crossings: seq layout
-	signoff sim benches/crossings.toml ac stability headroom hd3 noise sweep wake \
+	signoff sim benches/crossings.toml ac stability headroom hd3 noise sweep wake agc_sweep agc_det \
 		--corner $(CROSSINGS) --out build/crossings
 
 # Test the project's own scripts

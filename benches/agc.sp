@@ -16,7 +16,7 @@ Signalgain gain loop
 .options method=gear reltol={tol} klu
 
 * tone levels and their switching times
-.param weak=7.5m strong=50m start=2.7u rise=19u fall=31u stop=53u
+.param weak=7.5m strong=50m start=2.7u rise=19u fall=34u stop=60u
 .csparam start={start}
 .csparam rise={rise}
 .csparam fall={fall}

@@ -75,15 +75,25 @@ Operating conditions
    * - Load
      - 2 pF per side
    * - Input common mode
-     - 0.825 V (ss, -40 C, 1.62 V) to at least 1.6 V, with 50 mV of saturation
-       margin in every biased device
+     - 0.85 to 0.95 V for the gain limits, see below
    * - Output common mode
      - 0.36 V (ss, 85 C, 1.62 V), 0.62 V (tt, 27 C, 1.8 V) to 0.88 V (ff, -40 C,
        1.98 V)
 
-The common-mode ranges come from the ``headroom`` bench of the sign-off run
-named below. The output common mode follows the supply and the corner, so the
-ADC must accept 0.36 to 0.88 V.
+The output common mode comes from the ``headroom`` bench of the sign-off run
+named below. It follows the supply and the corner, so the ADC must accept 0.36
+to 0.88 V.
+
+The gain curve moves one for one with the input common mode, because the
+steering pair's gates are set against the input pair's. Raising the common mode
+by 50 mV shifts the curve to higher VCTRL by about 50 mV. The specification's gain
+limits therefore hold over an input common mode of 0.85 to 0.95 V: the rows
+``gain_cm_max`` (0.2 V control at 0.85 V of common mode) and ``gain_cm_min``
+(1.2 V control at 0.95 V) check both ends at every corner. Every biased device
+keeps 50 mV of saturation margin from 0.825 V (ss, -40 C, 1.62 V) up to at
+least 1.6 V of common mode, but outside 0.85 to 0.95 V the gain range moves.
+Case C6 of the design review found -13.1 dB at 1.2 V control with 1.0 V of
+common mode at ss, 85 C, 1.62 V, in the ``ac`` bench.
 
 Operation
 ---------
@@ -114,6 +124,83 @@ Hold INP and INN at their DC level, without signal, from the rise of EN until
 READY rises. During fast settle the loop follows in-band signals, and the
 correction it holds at release decays only with the slow loop's time constant
 of about 6 us.
+
+Loop mode
+---------
+
+Hold AGC high while EN rises to select loop mode. The mode is latched at that
+edge and held until EN falls, so AGC may change at any other time without
+effect. In loop mode the VCTRL pin is ignored, and the gain is set by the code
+on GAIN[7:0], which is 0 (maximum gain) until READY rises and then follows the
+output level.
+
+The loop holds the differential output at 400 mVpp times VDD over 1.8 V for
+10 MHz inputs of 30 to 200 mVpp, so the target falls with the supply: 360 mVpp
+at 1.62 V and 440 mVpp at 1.98 V. The detector's thresholds are +1 dB and -1 dB
+of that level and are set by resistor ratios alone, so neither the resistor
+corner nor the temperature moves them. Inside that 2 dB window the code stays
+still. Above it the code rises by 1, 2, 4 and then 8 codes in consecutive
+windows of four CLK cycles, and below it the code falls by one each window.
+Raise HOLD to freeze the code, for example during a received burst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Worst over the corners
+     - Row
+   * - Settled level, 30 mVpp input
+     - @@WEAK@@
+     - ``agc_level_weak``, within 2.5 dB
+   * - Settled level, 200 mVpp input
+     - @@STRONG@@
+     - ``agc_level_strong``, within 2.5 dB
+   * - Attack, 30 to 200 mVpp, to within 2.5 dB
+     - @@ATTACK@@
+     - ``agc_attack``, at most 10 us
+   * - Decay, 200 to 30 mVpp, to within 2.5 dB
+     - @@DECAY@@
+     - ``agc_decay``, at most 40 us
+   * - Settled ripple over 5 us
+     - @@RIPPLE@@
+     - ``agc_ripple``, at most 1 dB
+   * - Largest gain step per code, 20 to -20 dB
+     - @@STEP@@
+     - ``agc_step``, at most 1 dB
+
+The figures are from the ``agc`` and ``agc_sweep`` benches of the sign-off run
+named under Performance, with a 15 mV input offset in the ``agc`` bench. Keep
+the input within 30 to 200 mVpp. Below 30 mVpp the maximum gain can't reach
+the target, and above 200 mVpp the loop sets the gain below +6 dB, where the
+gain stage's input pair runs in weak inversion and HD3 grows quickly. HD3 at
+400 mVpp of output against the gain, at 10 MHz and tt_027C_1v80, is given
+below (``hd3`` bench with ``gain_set`` at each value, ``signoff sim`` of
+2026-12-23, transistors, core extracted). The project row ``hd3_mid``, -40 dBc
+at +6 dB, is not met at any corner (see ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain at 10 MHz
+     - HD3
+   * - 25.2 dB (VCTRL 0.2 V)
+     - -52.8 dBc
+   * - 20 dB
+     - -52.4 dBc
+   * - 15 dB
+     - -60.9 dBc
+   * - 10 dB
+     - -43.2 dBc
+   * - 6 dB
+     - -32.8 dBc
+   * - 3 dB
+     - -28.0 dBc
+
+Every gain change moves the outputs' DC, because the gain stage's share of the
+input offset changes with its gain and the offset loop removes it only with its
+time constant of about 6 us. With the 15 mV input offset the outputs' DC
+difference reached @@DC@@ after the step to 200 mVpp. The detector is
+AC-coupled, so the loop does not see that transient, but the ADC does.
 
 Performance
 -----------
@@ -479,26 +566,30 @@ from the same sign-off run.
    Differential output and READY after EN rises at 1.014 us, with a 15 mV
    input offset, transistors.
 
-Sequencer
----------
+Logic
+-----
 
-The sequencer's testbench (``benches/wake_seq_tb.sv``) runs in Icarus against a
-behavioural reference model, on the RTL and on the netlist that Yosys makes
-from it. It raises and drops EN at 46 phases of CLK, at least 3 ns from either
-clock edge, drops EN during the count and after release, forces every one of
-the 64 states of the synchroniser and counter with EN high, and starts with
-every register unknown. In the sign-off run it passed 203 cases on the RTL and
-139 on the netlist with no failure, and saw no unknown output after EN first
-fell. Every forced state released by the 17th edge.
+The logic's testbenches run in Icarus against behavioural reference models, on
+the RTL and on the netlists that Yosys makes from it. The sequencer's
+(``benches/wake_seq_tb.sv``) raises and drops EN at 46 phases of CLK, at least
+3 ns from either clock edge, drops EN during the count and after release,
+forces every one of the 64 states of the synchroniser and counter with EN
+high, and starts with every register unknown. The gain controller's
+(``benches/agc_ctrl_tb.sv``) sets the detector's flags at any phase, checks the
+attack and decay steps, saturation at 0 and 255, HOLD raised and dropped in
+every cycle of the window, AGC changed while EN is high, the code held at 0
+before READY and in VCTRL mode, and CLEAR's timing, and runs 400 windows of
+random levels. In the sign-off run they passed @@SEQCASES@@ with no failure,
+and saw no unknown output after EN first fell.
 
-The flow (``scripts/seq_flow.py``) takes the RTL through the kit's stock
-OpenROAD flow for sky130hd, repaired and timed at the slow (ss, 100 C, 1.60 V)
-and fast (ff, -40 C, 1.95 V) Liberty corners with a 10 MHz clock and a 5 %
-derate. It stops after routing and the final reports, since the flow's own LVS
-target fails as installed. In the sign-off run the routed block had no routing
-DRC marker, antenna, slew, capacitance or fanout violation. Its worst setup
-slack was 76.05 ns (slow) and 78.56 ns (fast), and its worst hold slack
-0.628 ns (slow) and 0.156 ns (fast).
+The flow (``scripts/seq_flow.py``) takes both modules under one wrapper
+(``rtl/signalgain_logic.sv``) through the kit's stock OpenROAD flow for
+sky130hd, repaired and timed at the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners with a 10 MHz clock and a 5 % derate. It stops
+after routing and the final reports, since the flow's own LVS target fails as
+installed. In the sign-off run the routed block had no routing DRC marker,
+antenna, slew, capacitance or fanout violation. Its worst setup slack was
+@@SETUP@@, and its worst hold slack @@HOLD@@.
 
 Usage notes
 -----------

@@ -1,0 +1,43 @@
+Loop attack too slow on the flat top, too coarse on the slope
+=============================================================
+
+The ``agc`` bench ran the whole circuit in loop mode at the four corners with
+a constant attack step (``signoff sim`` runs of 2026-12-23, gain stage and
+post-amplifier extracted, rest schematic, controller in Icarus).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attack step
+     - Failing case
+   * - 4 codes a window
+     - At ff_n40C_1v98 the 30 mVpp input already sat inside the window at
+       code 0, so after the step to 200 mVpp the code had to cross the flat
+       top of the gain curve first. The level was still 5.5 dB high 5 us
+       before the step back. At ss_n40C_1v62 the code cycled between 175 and
+       179 and the level rippled by 5.5 dB.
+   * - 8 codes a window
+     - Overshoot on the slope. Ripple of 4.4 dB at tt_027C_1v80, attack of
+       11.1 us at ss_n40C_1v62, and the level 4.6 dB low at ff_n40C_1v98
+       when the step back came.
+
+Cause
+-----
+
+The DAC's code 0 sits at 0.3 VDD, which the specification of the DAC's span
+requires, and the gain stays within 0.1 dB of its maximum up to about 0.65 V.
+So the first 30 to 110 codes, depending on the corner and the supply, move the
+gain by less than 0.1 dB each, while on the slope one code moves it by up to
+0.95 dB. A step that crosses the flat top in time jumps the detector's 2 dB
+window on the slope. A gain change also moves the outputs' DC, and the offset
+loop's slow recovery leaves a drift of about 20 mV/us at the detector's AC
+coupling, which moves its effective thresholds by up to 0.7 dB, so a coarse
+step settles into a limit cycle.
+
+Fix
+---
+
+The attack step now grows over consecutive windows that see HIGH, by 1, 2, 4
+and then 8 codes, and falls back to 1 after any window without HIGH. The flat
+top is crossed in about a dozen windows, and near the target every step is a
+single code, under 1 dB.

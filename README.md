@@ -60,7 +60,7 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 
 The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The sequencer rows run once, from its Icarus testbench and from the kit's OpenROAD flow, and stand under tt_027C_1v80, where the specification places them. `signoff/pending` is empty, because every row is met and every part of the specification is built.
 
-The sign-off plants four faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, and `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short) fails `logic_bench`.
+The sign-off plants six faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `agc_monotonic`. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short) and `agc_hold_ignored` (the controller stepping the code while HOLD is high) fail `logic_bench`.
 
 | Row | Limit |
 |---|---|
@@ -84,6 +84,46 @@ The sign-off plants four faults, each a patch in `tests/faults/` applied to a co
 | release | FAST falls and READY rises 1.6 to 1.7 us after EN |
 | gain_max_hot_low | at least 21 dB at 85 C and 1.62 V with each corner's devices and passives, 1 dB above the specification's limit |
 | headroom | at least 50 mV of saturation margin (vds less vdsat) in every biased device of the signal path, tails, sinks and OTA |
+| gain_cm_max, gain_cm_min | at least 20 dB at 0.2 V control with 0.85 V input common mode, at most -20 dB at 1.2 V with 0.95 V |
+| agc_level_weak, agc_level_strong | settled output within 2.5 dB of 400 mVpp times VDD over 1.8 V, for 30 and 200 mVpp inputs at 10 MHz with a 15 mV input offset |
+| agc_attack, agc_decay | at most 10 us after the 30 to 200 mVpp step, at most 40 us after the step back, to within 2.5 dB of the target |
+| agc_ripple | at most 1 dB peak to peak over 5 us of settled output |
+| agc_code_gain_max, agc_code_gain_min | at least 20 dB at code 0, at most -20 dB at code 255 |
+| agc_step, agc_monotonic | at most 1 dB between adjacent codes where the gain lies within 20 and -20 dB, at least 0 dB drop per code at 0.001 dB resolution |
+| agc_trip_high, agc_trip_low | each comparator's trip within 0.5 dB of +1 dB and -1 dB of 200 mV times VDD over 1.8 V, differential peak, at every corner, and the `_mismatch` rows over 30 samples at tt |
+| hd3_mid | at most -40 dBc at 400 mVpp differential output, 10 MHz, with the gain set to +6 dB |
+| power_loop | at most 6 mW active in loop mode, typical corner |
+
+## Loop mode
+
+In loop mode the gain is set by an 8-bit code instead of the VCTRL pin. The detector compares the output's peak with two thresholds, the controller steps the code from the detector's flags once every evaluation window, and the DAC turns the code into the steering gates' voltage. The loop holds the output within the detector's 2 dB window around 400 mVpp times VDD over 1.8 V, for 10 MHz inputs of 30 to 200 mVpp.
+
+| Block | Function |
+|---|---|
+| `gain_dac` | 8-bit DAC referenced to VDD by resistor ratios alone: bits 7 and 6 drive binary legs and bits 5 to 0 an R-2R ladder of one 168 kohm unit, with a divider that places code 0 at 0.30 VDD and code 255 at 0.75 VDD. A low-threshold pass gate joins the VCTRL pin to the steering gates in VCTRL mode, when the DAC draws no current. 60 devices. |
+| `agc_det` | OUTP and OUTN AC-coupled through MIM capacitors onto bias points that differ by a resistor-ratio fraction of VDD, one pair per threshold. Each of the two continuous-time comparators sets a flag latch, HIGH at +1 dB and LOW at -1 dB of a 200 mV differential peak at 1.8 V, which the controller clears. Off with LOOP low. |
+| `agc_ctrl` | Synthesised to 99 of the kit's cells, with its own clock gate and a mode latch. Runs only while EN, READY and the latched AGC are high, so in VCTRL mode and in power-down no register toggles. |
+
+The controller's window is four CLK cycles. CLEAR holds both flags reset for the first two cycles and they are armed for the last two, so every window sees two positive peaks of a 10 MHz tone. At the window's last edge both flags are sampled into one flip-flop each, and on the next edge the code is updated: a set HIGH raises the code, and a clear LOW lowers it by one. Consecutive HIGH windows raise it by 1, 2, 4 and then 8 codes, so the loop crosses the flat top of the gain curve quickly without overshooting the window where the curve is steep. HOLD freezes the code. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes.
+
+A gain change moves the output's DC by the input offset times the change of the gain stage's gain, and the offset loop removes it with its time constant of about 6 us. The detector's AC coupling keeps that transient out of the comparison, and the ADC sees it. In the `agc` bench, with the 15 mV input offset, the outputs' DC difference reached @@DC@@ mV after the step to 200 mVpp at @@DCCORNER@@.
+
+### Simulating the logic
+
+A 2 us run of the whole circuit in loop mode at ss_085C_1v62 was timed before the DAC's form was chosen, with stand-ins for the DAC and for about 80 cells of clocked logic (scratch decks on 2026-12-23, one ngspice thread each, CPU seconds of the transient analysis).
+
+| Whole circuit with | CPU s per 2 us |
+|---|---|
+| nothing added | 20.2 |
+| 84 kit cells toggling every CLK cycle | 176 |
+| the same 84 cells held idle in reset | 145 |
+| 84 cells and a tree-decoded 256-tap string DAC (767 devices) | 268 |
+| 84 cells and an R-2R DAC (55 devices) | 202 |
+| 42 cells toggling | 101 |
+| 42 cells toggling, KLU solver | 79 |
+| the R-2R DAC and the 42-cell logic's netlist in Icarus through d_cosim | 72 |
+
+The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `wake` benches therefore run the controller's gate-level netlist, with the kit's cell models, in Icarus through ngspice's d_cosim, and its outputs reach the analog blocks through one kit buffer each as transistors (`scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The `power` bench runs the controller's cells as transistors, so its leakage and switching count in both power rows. The `agc` bench uses ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond, and the convergence run below shows that the code sequence does not depend on the step.
 
 ## Layout
 
