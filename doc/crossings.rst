@@ -170,3 +170,62 @@ magnitude of vds and before the noise bench grouped resistors by instance
 path, failed both benches at every crossing on the extracted post-amplifier,
 whose devices name drain and source in either order. Both scripts were mended
 and the run above repeated.
+
+Gain loop blocks
+----------------
+
+The DAC and the detector of the gain loop were run at the same five crossings
+on 2026-12-23 with ``signoff sim benches/crossings.toml agc_sweep agc_det``
+(``make crossings`` now includes both benches). The ``agc_sweep`` bench drives
+the code through the DAC into the whole analog top, and ``agc_det`` runs the
+detector alone. Every loop row that they measure was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v98_low
+     - ss_n40C_1v62_low
+     - ff_085C_1v62_low
+     - ss_085C_1v62_low
+     - ff_n40C_1v98_high
+   * - Gain at code 0 (dB)
+     - 25.26
+     - 24.88
+     - 21.93
+     - 23.06
+     - 27.05
+   * - Gain at code 255 (dB)
+     - -69.2
+     - -63.6
+     - -38.6
+     - -37.9
+     - -67.5
+   * - Largest step between codes (dB)
+     - 0.986
+     - 0.804
+     - 0.519
+     - 0.532
+     - 0.962
+   * - Least drop between codes (dB)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - High trip against nominal (dB)
+     - 0.006
+     - 0.026
+     - -0.014
+     - 0.026
+     - -0.034
+   * - Low trip against nominal (dB)
+     - -0.004
+     - 0.036
+     - 0.016
+     - 0.056
+     - -0.044
+
+The largest step between codes, 0.986 dB at slow devices, -40 C and 1.98 V,
+leaves only 0.014 dB of the ``agc_step`` row's 1 dB, because the DAC's step
+grows with VDD and the gain curve is steepest when cold.

@@ -235,7 +235,7 @@ note.
        transient could take CI towards an hour.
      - medium
      - A 2 us loop-mode run at ss_085C_1v62 was timed first with stand-ins
-       (README, the section on the timed run). The DAC is a segmented R-2R
+       (README, section Simulating the logic). The DAC is a segmented R-2R
        ladder of 60 devices. The controller's cells cost far more than any
        DAC, so the long ``wake`` and ``agc`` transients run its gate-level
        netlist in Icarus through d_cosim, and the ``power`` bench runs its

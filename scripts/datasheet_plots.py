@@ -160,8 +160,8 @@ def plot_agc(spec, images):
         code_axis.plot(data[::50, 0] * 1e6, code[::50], ":", color=line.get_color())
     axis.axhspan(-2.5, 2.5, color="grey", alpha=0.15)
     axis.set_ylim(-20, 20)
-    axis.set_xlabel(f"Time (us), 30 mVpp from {start * 1e6:g} us, 200 mVpp from {rise * 1e6:g} us, "
-                    f"30 mVpp from {fall * 1e6:g} us")
+    axis.set_xlabel(f"Time (us), input 30, 200, 30 mVpp from {start * 1e6:g}, {rise * 1e6:g}, {fall * 1e6:g} us",
+                    fontsize=8)
     axis.set_ylabel("Output level against target (dB)")
     code_axis.set_ylabel("Gain code, dotted")
     axis.set_title(f"Loop mode with 15 mV input offset, {SOURCE}", fontsize=8)

@@ -12,7 +12,9 @@ SOURCES = {
     "model": "model against transistors",
     "seq_bench": "RTL and synthesised netlist, Icarus",
     "seq_flow": "routed layout, OpenROAD",
+    "agc_det": "transistors, agc_det alone, schematic",
 }
+COSIMULATED = {"agc": "controller in Icarus"}
 
 
 def progress(message):
@@ -53,7 +55,10 @@ def source(bench, status, extracted):
     if bench in SOURCES:
         return SOURCES[bench]
     netlist = "schematic" if "schematic" in status else "extracted"
-    return f"transistors, {extracted} extracted, rest {netlist}" if extracted else f"transistors, {netlist}"
+    text = f"transistors, {extracted} extracted, rest {netlist}" if extracted else f"transistors, {netlist}"
+    if bench in COSIMULATED:
+        text += f", {COSIMULATED[bench]}"
+    return text
 
 
 def main(argv=None):

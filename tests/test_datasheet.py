@@ -22,6 +22,9 @@ def test_rows_with_their_sources():
     ]
     assert lines[lines.index("   * - model_high") + 6] == "     - model against transistors"
     assert lines[lines.index("   * - logic_bench") + 6] == "     - RTL and synthesised netlist, Icarus"
+    assert lines[lines.index("   * - agc_attack") + 6] == \
+        "     - transistors, vga_stage, post_amp extracted, rest schematic, controller in Icarus"
+    assert lines[lines.index("   * - agc_trip_high") + 6] == "     - transistors, agc_det alone, schematic"
 
 
 def test_unknown_row_fails(tmp_path):

@@ -21,44 +21,65 @@ The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
 
-The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` that `make test` starts, run on 2026-12-23 on this revision, which ended in SIGNOFF PASS. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the model and sequencer rows. The offset row is the 3-sigma range about the mean of 30 mismatch samples at the typical corner, and the power rows are specified at the typical corner only.
+The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run recorded under Using the project, on 2026-12-23 on this revision, which ended in SIGNOFF OPEN with `hd3_mid` as its only failing row, which `signoff/pending` lists. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
 | gain_max | dB | 25.28 | 26.53 | 28.29 | 24.05 | vga_stage, post_amp extracted, rest schematic |
 | gain_min | dB | -42.98 | -31.9 | -57.05 | -59.45 | vga_stage, post_amp extracted, rest schematic |
-| bandwidth | MHz | 366.4 | 298.8 | 366.6 | 450.3 | vga_stage, post_amp extracted, rest schematic |
-| bandwidth_stretch | MHz | 366.4 | 298.8 | 366.6 | 450.3 | vga_stage, post_amp extracted, rest schematic |
+| bandwidth | MHz | 362.1 | 295.3 | 362.6 | 444.9 | vga_stage, post_amp extracted, rest schematic |
+| bandwidth_stretch | MHz | 362.1 | 295.3 | 362.6 | 444.9 | vga_stage, post_amp extracted, rest schematic |
 | monotonic | dB | 0 | 0 | 0 | 0 | vga_stage, post_amp extracted, rest schematic |
 | range_stretch | dB | 68.26 | 58.44 | 85.34 | 83.5 | vga_stage, post_amp extracted, rest schematic |
-| hd3 | dBc | -52.76 | -53.23 | -53.41 | -51.15 | vga_stage, post_amp extracted, rest schematic |
+| hd3 | dBc | -52.76 | -53.23 | -53.41 | -51.14 | vga_stage, post_amp extracted, rest schematic |
 | noise | nV/rtHz | 3.281 | 3.938 | 2.63 | 2.593 | vga_stage, post_amp extracted, rest schematic |
-| offset | mV | -2.853 to 3.424 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| highpass | kHz | 25.43 | 22.02 | 25.32 | 30.12 | vga_stage, post_amp extracted, rest schematic |
-| settle | mV | 0.1527 | 0.07854 | 0.6284 | 0.08434 | vga_stage, post_amp extracted, rest schematic |
+| offset | mV | -2.858 to 3.427 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| highpass | kHz | 25.41 | 22 | 25.3 | 30.1 | vga_stage, post_amp extracted, rest schematic |
+| settle | mV | 0.1593 | 0.07281 | 0.6347 | 0.08997 | vga_stage, post_amp extracted, rest schematic |
 | loop_margin | deg | 89.88 | 89.91 | 89.88 | 89.89 | vga_stage, post_amp extracted, rest schematic |
-| loop_margin_fast | deg | 83.24 | 82.71 | 83.24 | 83.71 | vga_stage, post_amp extracted, rest schematic |
+| loop_margin_fast | deg | 83.24 | 82.71 | 83.24 | 83.7 | vga_stage, post_amp extracted, rest schematic |
 | cmfb_margin | deg | 71.82 | 76.31 | 74.89 | 67.85 | vga_stage, post_amp extracted, rest schematic |
 | function_typical | dB | 25.17 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| function_corners | dB | 25.17 | 26.45 | 28.15 | 23.91 | vga_stage, post_amp extracted, rest schematic |
+| function_corners | dB | 25.17 | 26.44 | 28.14 | 23.91 | vga_stage, post_amp extracted, rest schematic |
 | power_active | mW | 4.576 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| power_down | uA | 0.1004 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| model_high | dB | 0.4888 | 0.5501 | 0.5673 | 0.5228 | model against the transistors |
-| model_low | dB | 0.9372 | 0.9181 | 0.776 | 0.8439 | model against the transistors |
-| logic_bench |  | 0 |  |  |  | RTL and synthesised netlist, Icarus |
-| logic_reset |  | 0 |  |  |  | RTL and synthesised netlist, Icarus |
+| power_down | uA | 0.1855 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| model_high | dB | 0.4917 | 0.5531 | 0.5698 | 0.5256 | model against the transistors |
+| model_low | dB | 0.9401 | 0.9211 | 0.7785 | 0.8467 | model against the transistors |
+| logic_bench |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
+| logic_reset |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_route |  | 0 |  |  |  | routed layout, OpenROAD |
-| logic_setup_slow | ns | 76.05 |  |  |  | routed layout, OpenROAD |
-| logic_hold_slow | ns | 0.6279 |  |  |  | routed layout, OpenROAD |
-| logic_setup_fast | ns | 78.56 |  |  |  | routed layout, OpenROAD |
-| logic_hold_fast | ns | 0.1562 |  |  |  | routed layout, OpenROAD |
-| wake_final | mV | 0.1508 | 0.4409 | 0.1866 | 0.1391 | vga_stage, post_amp extracted, rest schematic |
+| logic_setup_slow | ns | 57.58 |  |  |  | routed layout, OpenROAD |
+| logic_hold_slow | ns | 0.6169 |  |  |  | routed layout, OpenROAD |
+| logic_setup_fast | ns | 58.98 |  |  |  | routed layout, OpenROAD |
+| logic_hold_fast | ns | 0.1521 |  |  |  | routed layout, OpenROAD |
+| wake_final | mV | 0.1505 | 0.4403 | 0.1862 | 0.1388 | vga_stage, post_amp extracted, rest schematic |
 | noise_load_counted | nV/rtHz | 0.7787 | 0.8903 | 0.5831 | 0.6473 | vga_stage, post_amp extracted, rest schematic |
 | release | us | 1.638 | 1.638 | 1.638 | 1.638 | vga_stage, post_amp extracted, rest schematic |
-| gain_max_hot_low | dB | 24.28 | 26.53 | 26.53 | 21.94 | vga_stage, post_amp extracted, rest schematic |
+| gain_max_hot_low | dB | 24.28 | 26.53 | 26.53 | 21.93 | vga_stage, post_amp extracted, rest schematic |
 | headroom | mV | 189.2 | 90.93 | 121.6 | 239.5 | vga_stage, post_amp extracted, rest schematic |
+| gain_cm_max | dB | 25.22 | 26.46 | 28.2 | 24.01 | vga_stage, post_amp extracted, rest schematic |
+| gain_cm_min | dB | -31.55 | -22.38 | -42.82 | -45.24 | vga_stage, post_amp extracted, rest schematic |
+| agc_level_weak | dB | -0.949 | -0.764 | -0.602 | -1.042 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
+| agc_level_strong | dB | 0.248 | 0.007 | 0.061 | -0.166 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
+| agc_attack | us | 3.3 | 3.3 | 2.5 | 5.8 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
+| agc_decay | us | 14.4 | 16.4 | 11.6 | 13.2 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
+| agc_ripple | dB | 0.042 | 0.04 | 0.624 | 0.131 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
+| agc_code_gain_max | dB | 25.27 | 26.53 | 28.29 | 24.05 | vga_stage, post_amp extracted, rest schematic |
+| agc_code_gain_min | dB | -66.83 | -34.73 | -60.38 | -70.36 | vga_stage, post_amp extracted, rest schematic |
+| agc_step | dB | 0.6992 | 0.5392 | 0.8145 | 0.9485 | vga_stage, post_amp extracted, rest schematic |
+| agc_monotonic | dB | 0 | 0 | 0 | 0 | vga_stage, post_amp extracted, rest schematic |
+| agc_trip_high | dB | 0.005823 | 0.02618 | 0.02595 | -0.01435 | agc_det alone, schematic |
+| agc_trip_low | dB | -0.004102 | 0.0361 | 0.0159 | -0.04412 | agc_det alone, schematic |
+| agc_trip_high_mismatch | dB | -0.2142 to 0.1658 |  |  |  | agc_det alone, schematic |
+| agc_trip_low_mismatch | dB | -0.3841 to 0.3158 |  |  |  | agc_det alone, schematic |
+| hd3_mid | dBc | -32.77 | -34.26 | -29.46 | -31.44 | vga_stage, post_amp extracted, rest schematic |
+| power_loop | mW | 4.764 |  |  |  | vga_stage, post_amp extracted, rest schematic |
 
-The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The sequencer rows run once, from its Icarus testbench and from the kit's OpenROAD flow, and stand under tt_027C_1v80, where the specification places them. `signoff/pending` is empty, because every row is met and every part of the specification is built.
+The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The logic rows run once, from the Icarus testbenches of both modules and from the kit's OpenROAD flow on both, and stand under tt_027C_1v80, where the specification places them. The `agc` rows come from the whole circuit with the controller's netlist in Icarus (section Simulating the logic), the `agc_sweep` rows from the analog top with the code driven by the bench, and the `agc_trip` rows from the detector alone, on the out_buffer's output resistance.
+
+In VCTRL mode the first mode's rows give what they gave before the loop was added, to the printed digit, except where the loop's blocks load the circuit. The detector's coupling capacitors and the DAC's pass gates take the bandwidth from 366.4 to 362.1 MHz at tt_027C_1v80 and from 298.8 to 295.3 MHz at ss_085C_1v62, and the controller's cells and the loop's switches add 85 nA of leakage to the powered-down current (0.100 to 0.186 uA).
+
+`signoff/pending` holds one row, `hd3_mid`. At +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc.
 
 The sign-off plants six faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `agc_monotonic`. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short) and `agc_hold_ignored` (the controller stepping the code while HOLD is high) fail `logic_bench`.
 
@@ -106,7 +127,7 @@ In loop mode the gain is set by an 8-bit code instead of the VCTRL pin. The dete
 
 The controller's window is four CLK cycles. CLEAR holds both flags reset for the first two cycles and they are armed for the last two, so every window sees two positive peaks of a 10 MHz tone. At the window's last edge both flags are sampled into one flip-flop each, and on the next edge the code is updated: a set HIGH raises the code, and a clear LOW lowers it by one. Consecutive HIGH windows raise it by 1, 2, 4 and then 8 codes, so the loop crosses the flat top of the gain curve quickly without overshooting the window where the curve is steep. HOLD freezes the code. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes.
 
-A gain change moves the output's DC by the input offset times the change of the gain stage's gain, and the offset loop removes it with its time constant of about 6 us. The detector's AC coupling keeps that transient out of the comparison, and the ADC sees it. In the `agc` bench, with the 15 mV input offset, the outputs' DC difference reached @@DC@@ mV after the step to 200 mVpp at @@DCCORNER@@.
+A gain change moves the output's DC by the input offset times the change of the gain stage's gain, and the offset loop removes it with its time constant of about 6 us. The detector's AC coupling keeps that transient out of the comparison, and the ADC sees it. In the `agc` bench of the same run, with the 15 mV input offset, the outputs' DC difference reached -160 to -182 mV over the corners after the step to 200 mVpp, worst at ss_n40C_1v62.
 
 ### Simulating the logic
 
@@ -123,7 +144,7 @@ A 2 us run of the whole circuit in loop mode at ss_085C_1v62 was timed before th
 | 42 cells toggling, KLU solver | 79 |
 | the R-2R DAC and the 42-cell logic's netlist in Icarus through d_cosim | 72 |
 
-The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `wake` benches therefore run the controller's gate-level netlist, with the kit's cell models, in Icarus through ngspice's d_cosim, and its outputs reach the analog blocks through one kit buffer each as transistors (`scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The `power` bench runs the controller's cells as transistors, so its leakage and switching count in both power rows. The `agc` bench uses ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond, and the convergence run below shows that the code sequence does not depend on the step.
+The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `wake` benches therefore run the controller's gate-level netlist, with the kit's cell models, in Icarus through ngspice's d_cosim, and its outputs reach the analog blocks through one kit buffer each as transistors (`scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The `power` bench runs the controller's cells as transistors, so its leakage and switching count in both power rows. The `agc` bench uses ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth), the sequencer's release and the loop's figures did not move at half the step. The loop's code sequence did, in one window at each of the two corners checked, where the output's peak sat within a few hundredths of a dB of a threshold, so the requirement of an identical sequence is not met yet (note on the loop's code sequence at half the step, in `doc/failures/`).
 
 ## Layout
 
@@ -173,7 +194,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the sequencer, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 7 min 14 s of wall time on 2026-12-23 at the last revision that changed code, of which `make test` took 419 s, the sign-off run of `signoff/signalgain.toml` and its planted faults included. Every configuration ended in SIGNOFF PASS, and its figures were identical to those of the sign-off run in the tables above.
+`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 38 min 39 s of wall time on 2026-12-23, of which `make test` took 2303 s, with a second sign-off run and short scratch runs sharing the machine for its first half. That is over the 30 minutes that CI aims at. The long poles are the `agc` bench (60 us of whole-circuit transient at each corner, about 17 min each), the `power` bench with the controller's cells as transistors (about 15 min) and the planted faults (611 s, mostly `dac_bits_swapped` rerunning `agc_sweep` and `buffer_skips_post_amp` rerunning the model at every corner). Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with `hd3_mid` open, and its figures are those in the tables above.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
