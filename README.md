@@ -77,7 +77,7 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 
 The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The logic rows run once, from the Icarus testbenches of both modules and from the kit's OpenROAD flow on both, and stand under tt_027C_1v80, where the specification places them. The `agc` rows come from the whole circuit with the controller's netlist in Icarus (section Simulating the logic), the `agc_sweep` rows from the analog top with the code driven by the bench, and the `agc_trip` rows from the detector alone, on the out_buffer's output resistance.
 
-In VCTRL mode the first mode's rows give what they gave before the loop was added, to the printed digit, except where the loop's blocks load the circuit. The detector's coupling capacitors and the DAC's pass gates take the bandwidth from 366.4 to 362.1 MHz at tt_027C_1v80 and from 298.8 to 295.3 MHz at ss_085C_1v62, and the controller's cells and the loop's switches add 85 nA of leakage to the powered-down current (0.100 to 0.186 uA).
+In VCTRL mode the first mode's rows stay close to what they gave before the loop was added, and every one is still met. The loop's blocks load the circuit: the detector's coupling capacitors and the DAC's pass gates take the bandwidth from 366.4 to 362.1 MHz at tt_027C_1v80 and from 298.8 to 295.3 MHz at ss_085C_1v62, and the controller's cells and the loop's switches add 85 nA of leakage to the powered-down current (0.100 to 0.186 uA). The settling error moved by up to 0.007 mV (0.153 to 0.159 mV at tt_027C_1v80), the model's errors by up to 0.003 dB, and the high-pass corner, the offset, `wake_final`, `function_corners` and `gain_max_hot_low` in their third or fourth digit. The logic's slacks changed with the larger routed block (setup 76.05 to 57.58 ns at the slow corner). The other rows are the same to the printed digit.
 
 `signoff/pending` holds one row, `hd3_mid`. At +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc.
 
