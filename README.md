@@ -21,7 +21,7 @@ The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
 
-The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run recorded under Using the project, on 2026-12-23 on this revision, which ended in SIGNOFF OPEN with `hd3_mid` as its only failing row, which `signoff/pending` lists. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
+The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of a clean-clone CI run on 2026-12-23, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid` as its only failing row, which `signoff/pending` lists. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
@@ -194,7 +194,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 38 min 39 s of wall time on 2026-12-23, of which `make test` took 2303 s, with a second sign-off run and short scratch runs sharing the machine for its first half. That is over the 30 minutes that CI aims at. The long poles are the `agc` bench (60 us of whole-circuit transient at each corner, about 17 min each), the `power` bench with the controller's cells as transistors (about 15 min) and the planted faults (611 s, mostly `dac_bits_swapped` rerunning `agc_sweep` and `buffer_skips_post_amp` rerunning the model at every corner). Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with `hd3_mid` open, and its figures are those in the tables above.
+`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 36 min 51 s of wall time on 2026-12-23 at the last revision that changed code, with nothing else running, of which `make test` took 2193 s. That is over the 30 minutes that CI aims at. The long poles are the `agc` bench (60 us of whole-circuit transient at each corner, about 17 min each, and the fourth corner starts only when a core frees), the `power` bench with the controller's cells as transistors, and the planted faults (562 s, mostly `dac_bits_swapped` rerunning `agc_sweep` and `buffer_skips_post_amp` rerunning the model at every corner). Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with `hd3_mid` open, and its figures were identical to those of an earlier clean-clone run of the same circuits, which the tables above come from.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
