@@ -41,3 +41,15 @@ The attack step now grows over consecutive windows that see HIGH, by 1, 2, 4
 and then 8 codes, and falls back to 1 after any window without HIGH. The flat
 top is crossed in about a dozen windows, and near the target every step is a
 single code, under 1 dB.
+
+With the accelerating step the ``agc`` bench, whose settled windows then
+ended at 19, 31 and 53 us, still read ripple of 1.39 dB at ss_085C_1v62 and
+1.26 dB at ss_n40C_1v62. At ss_085C_1v62 the decay was still moving the code in
+the last window, and at ss_n40C_1v62 the code stepped by one either way while
+the offset loop removed the DC of the attack, because the LOW comparator fires
+on the negative peak and that drift narrows the window. The bench's steps now
+come at 19 and 34 us and it ends at 60 us, so every settled window starts
+after the loop has settled, and the ripple reads 0.04 to 0.62 dB in the
+clean-clone CI run of 2026-12-23. Moving the LOW comparator to the positive
+peak would remove the limit cycle itself, at the cost of unequal loads on the
+two outputs, and was not tried.
