@@ -83,8 +83,8 @@ crossings: seq layout
 	signoff sim benches/crossings.toml ac stability headroom hd3 noise sweep wake agc_sweep agc_det \
 		--corner $(CROSSINGS) --out build/crossings
 
-# Test the project's own scripts
-unit:
+# Test the project's own scripts, and the controller's co-simulation
+unit: seq
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration
