@@ -8,13 +8,11 @@ import numpy as np
 
 from bench_files import InputError, read_lines, resolve
 
-# Switches and logic, which rest in triode or off by design
-SWITCHES = [
-    r"\.xbias\.xmi[np]\b", r"\.xbias\.xm[np]c\b",
-    r"\.xdcoc\.xmen[np]\b", r"\.xdcoc\.xmfs[np]\b", r"\.xdcoc\.xmf[pn][np]\b",
-    r"\.xdcoc\.xms[pn][np]\b", r"\.xdcoc\.xmpd\b", r"\.xdcoc\.xmgl\b",
-]
 ROWS = ("device", "model", "id", "vds", "vdsat")
+
+# A layout dummy has its drain and source on one net and carries nothing
+DUMMY_VDS = 1e-3
+DUMMY_ID = 1e-9
 
 
 def progress(message):
@@ -88,16 +86,35 @@ def read_points(path):
     return points
 
 
-def least_margin(devices, exclude, min_current):
-    # Keep the biased devices and find the one nearest triode
+def read_roles(texts):
+    roles = []
+    for text in texts:
+        name, separator, pattern = text.partition("=")
+        if not separator or not name.strip() or not pattern:
+            raise InputError(f"the role {text!r} is not NAME=PATTERN")
+        try:
+            roles.append((name.strip(), re.compile(pattern)))
+        except re.error as error:
+            raise InputError(f"the role {name.strip()} has a bad pattern ({error})")
+    if not roles:
+        raise InputError("no role names the devices to check")
+    return roles
+
+
+def least_margin(devices, roles):
+    # Keep the devices that each role names, less the dummies, and find the one nearest triode
     # An extracted device may name its drain as source, which the simulator reports as a
     # negative vds, so the margin is taken on the magnitude.
-    kept = [
-        (abs(vds) - vdsat, name) for name, current, vds, vdsat in devices
-        if abs(current) >= min_current and not any(pattern.search(name) for pattern in exclude)
-    ]
-    if not kept:
-        raise InputError("no biased device is left after the switches are excluded")
+    kept = []
+    for role, pattern in roles:
+        named = [device for device in devices if pattern.search(device[0])]
+        if not named:
+            raise InputError(f"the role {role} names no device")
+        live = [(abs(vds) - vdsat, name, role) for name, current, vds, vdsat in named
+                if abs(vds) >= DUMMY_VDS or abs(current) >= DUMMY_ID]
+        if not live:
+            raise InputError(f"the role {role} names only dummies")
+        kept += live
     return min(kept)
 
 
@@ -106,11 +123,12 @@ def main(argv=None):
     parser.add_argument("file", help="device tables, relative to SIGNOFF_DIR unless absolute")
     parser.add_argument("--nominal-cm", type=float, default=0.9, help="input common mode of the headroom figure")
     parser.add_argument("--bar", type=float, default=0.05, help="margin that bounds the input common-mode range, V")
-    parser.add_argument("--min-current", type=float, default=1e-7, help="least drain current of a biased device, A")
+    parser.add_argument("--role", action="append", default=[], metavar="NAME=PATTERN",
+                        help="devices to check, by a pattern on their instance path; repeat for each role")
     arguments = parser.parse_args(argv)
 
     try:
-        exclude = [re.compile(pattern) for pattern in SWITCHES]
+        roles = read_roles(arguments.role)
         path = resolve(arguments.file)
         points = read_points(path)
         progress(f"read {len(points)} operating points from {path}")
@@ -119,13 +137,12 @@ def main(argv=None):
         nominal = [point for point in points if abs(point["cm"] - arguments.nominal_cm) < 1e-6]
         if not nominal:
             raise InputError(f"{path} has no point at {arguments.nominal_cm} V input common mode")
-        worst = min(least_margin(point["devices"], exclude, arguments.min_current) + (point["vctrl"],)
-                    for point in nominal)
-        progress(f"least margin {worst[0] * 1e3:.1f} mV in {worst[1]} at VCTRL {worst[2]:g} V")
+        worst = min(least_margin(point["devices"], roles) + (point["vctrl"],) for point in nominal)
+        progress(f"least margin {worst[0] * 1e3:.1f} mV in {worst[1]} ({worst[2]}) at VCTRL {worst[3]:g} V")
 
         # Input common-mode range at the lowest control voltage
         control = min(point["vctrl"] for point in points)
-        sweep = sorted((point["cm"], least_margin(point["devices"], exclude, arguments.min_current)[0])
+        sweep = sorted((point["cm"], least_margin(point["devices"], roles)[0])
                        for point in points if point["vctrl"] == control)
         common = np.array([cm for cm, _ in sweep])
         margin = np.array([value for _, value in sweep])
