@@ -5,7 +5,7 @@
 module wake_seq_tb;
 
     localparam realtime PERIOD = 100.0;
-    localparam realtime SETTLE = 2.0;
+    localparam realtime SAMPLE_DELAY = 2.0;
     localparam int PHASES = 46;
     localparam int WATCH_EDGES = 20;
     localparam int HOLD_EDGES = 8;
@@ -16,12 +16,6 @@ module wake_seq_tb;
     logic EN = 1'b1;
     wire FAST, READY;
     wire model_fast, model_ready;
-
-    int failures = 0;
-    int unknowns = 0;
-    int cases = 0;
-    bit en_fell = 1'b0;
-    bit compare_model = 1'b0;
 
     wake_seq dut (
         .CLK  (CLK),
@@ -39,40 +33,24 @@ module wake_seq_tb;
 
     always #(PERIOD / 2) CLK = !CLK;
 
-    // Log the first few faults and count all of them
-    task automatic fail(input string message);
-        failures++;
-        if (failures + unknowns <= REPORT_LIMIT)
-            $display("seq_bench: FAIL at %0t: %s", $realtime, message);
-    endtask
+    `include "seq_checks.svh"
 
-    task automatic check(input bit condition, input string message);
-        if (!condition) fail(message);
-    endtask
+    // Test each output alone, because Icarus reports every concatenation as unknown
+    function automatic bit outputs_unknown;
+        return $isunknown(FAST) || $isunknown(READY);
+    endfunction
 
-    // Check the outputs after an event has settled
-    task automatic sample(input string event_name);
-        if (!en_fell) return;
-        // Test each output alone, because Icarus reports every concatenation as unknown
-        if ($isunknown(FAST) || $isunknown(READY)) begin
-            unknowns++;
-            if (failures + unknowns <= REPORT_LIMIT)
-                $display("seq_bench: UNKNOWN at %0t after %s: FAST=%b READY=%b",
-                         $realtime, event_name, FAST, READY);
-            return;
-        end
+    function automatic string outputs_text;
+        return $sformatf("FAST=%b READY=%b", FAST, READY);
+    endfunction
+
+    task automatic check_outputs(input string event_name);
         check(FAST != READY, $sformatf("after %s: FAST=%b READY=%b", event_name, FAST, READY));
         if (compare_model)
             check(FAST === model_fast && READY === model_ready,
                   $sformatf("after %s: FAST=%b READY=%b, model FAST=%b READY=%b",
                             event_name, FAST, READY, model_fast, model_ready));
     endtask
-
-    // Sample at every edge of CLK and EN
-    always @(posedge CLK) begin #SETTLE; sample("CLK rise"); end
-    always @(negedge CLK) begin #SETTLE; sample("CLK fall"); end
-    always @(posedge EN)  begin #SETTLE; sample("EN rise"); end
-    always @(negedge EN)  begin #SETTLE; sample("EN fall"); end
 
     // EN moves only at these phases after a rising CLK edge, 3 ns or more from either CLK edge.
     // Within about 1 ns of the rising edge the clock gate's GATE setup and hold decide which
@@ -81,18 +59,13 @@ module wake_seq_tb;
         return 3.0 + 2.0 * (index % 23) + 50.0 * (index / 23);
     endfunction
 
-    task automatic at_phase(input realtime phase);
-        @(posedge CLK);
-        #(phase);
-    endtask
-
     // Find the rising CLK edge after now on which READY rose, 0 if already high, -1 if never
     task automatic watch_release(output int dut_edge, output int model_edge);
         dut_edge = (READY === 1'b1) ? 0 : -1;
         model_edge = (model_ready === 1'b1) ? 0 : -1;
         for (int edge_number = 1; edge_number <= WATCH_EDGES; edge_number++) begin
             @(posedge CLK);
-            #SETTLE;
+            #SAMPLE_DELAY;
             if (dut_edge < 0 && READY === 1'b1) dut_edge = edge_number;
             if (model_edge < 0 && model_ready === 1'b1) model_edge = edge_number;
         end
@@ -120,11 +93,11 @@ module wake_seq_tb;
     task automatic drop_and_restart(input int index, input realtime phase, input string name);
         realtime again = phase_of((index * 17 + 5) % PHASES);
         EN = 1'b0;
-        #SETTLE;
+        #SAMPLE_DELAY;
         check(FAST === 1'b1 && READY === 1'b0,
-              $sformatf("%s: FAST=%b READY=%b %0.1f ns after EN fell", name, FAST, READY, SETTLE));
-        if (again >= phase + 2.0 * SETTLE)
-            #(again - phase - SETTLE);
+              $sformatf("%s: FAST=%b READY=%b %0.1f ns after EN fell", name, FAST, READY, SAMPLE_DELAY));
+        if (again >= phase + 2.0 * SAMPLE_DELAY)
+            #(again - phase - SAMPLE_DELAY);
         else
             at_phase(again);
         rise_and_release($sformatf("%s, EN again at %0.1f ns", name, again));
@@ -134,11 +107,6 @@ module wake_seq_tb;
         at_phase(25.0);
         EN = 1'b0;
         repeat (2) @(posedge CLK);
-    endtask
-
-    task automatic report_group(input string group);
-        $display("seq_bench: %s: %0d cases so far, failures=%0d unknowns=%0d",
-                 group, cases, failures, unknowns);
     endtask
 
 `ifndef NETLIST
@@ -165,7 +133,7 @@ module wake_seq_tb;
         released = (READY === 1'b1) ? 0 : -1;
         for (int edge_number = 1; edge_number <= WATCH_EDGES + HOLD_EDGES; edge_number++) begin
             @(posedge CLK);
-            #SETTLE;
+            #SAMPLE_DELAY;
             if (released >= 0)
                 check(READY === 1'b1 && FAST === 1'b0,
                       $sformatf("%s: READY=%b FAST=%b on edge %0d after release on edge %0d",
@@ -184,13 +152,6 @@ module wake_seq_tb;
     endtask
 `endif
 
-    // Stop at the cycle limit
-    initial begin
-        repeat (CYCLE_LIMIT) @(posedge CLK);
-        $display("seq_bench: cycle limit of %0d reached before the last case", CYCLE_LIMIT);
-        $finish;
-    end
-
     initial begin
         realtime phase;
         int counted;
@@ -208,7 +169,7 @@ module wake_seq_tb;
         en_fell = 1'b1;
         compare_model = 1'b1;
         cases++;
-        #SETTLE;
+        #SAMPLE_DELAY;
         check(FAST === 1'b1 && READY === 1'b0,
               $sformatf("reset: FAST=%b READY=%b after the first EN fall", FAST, READY));
         repeat (3) @(posedge CLK);

@@ -7,31 +7,35 @@ module signalgain_logic (
     input  logic       HOLD,
     input  logic       HIGH,
     input  logic       LOW,
-    output logic       FAST,
+    output logic       SETTLE,
     output logic       READY,
     output logic [7:0] GAIN,
     output logic       CLEAR,
     output logic       LOOP
 );
 
+    logic fast;
+
     wake_seq sequencer (
         .CLK  (CLK),
         .EN   (EN),
-        .FAST (FAST),
+        .FAST (fast),
         .READY(READY)
     );
 
     agc_ctrl controller (
-        .CLK  (CLK),
-        .EN   (EN),
-        .READY(READY),
-        .AGC  (AGC),
-        .HOLD (HOLD),
-        .HIGH (HIGH),
-        .LOW  (LOW),
-        .GAIN (GAIN),
-        .CLEAR(CLEAR),
-        .LOOP (LOOP)
+        .CLK   (CLK),
+        .EN    (EN),
+        .READY (READY),
+        .FAST  (fast),
+        .AGC   (AGC),
+        .HOLD  (HOLD),
+        .HIGH  (HIGH),
+        .LOW   (LOW),
+        .GAIN  (GAIN),
+        .CLEAR (CLEAR),
+        .LOOP  (LOOP),
+        .SETTLE(SETTLE)
     );
 
 endmodule

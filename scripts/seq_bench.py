@@ -17,7 +17,8 @@ KIT_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
 # Each module's testbench, and the parameters that its model takes from the RTL
 MODULES = {
     "wake_seq": [],
-    "agc_ctrl": ["WINDOW", "ATTACK_BOOSTS", "DECAY_WINDOWS"],
+    "agc_ctrl": ["WINDOW", "ATTACK_BOOSTS", "ATTACK_RESTART_WINDOWS", "DECAY_WINDOWS", "DECAY_BOOSTS",
+                 "SETTLE_CYCLES", "SETTLE_MIN_STEP"],
 }
 
 SUMMARY = re.compile(r"seq_bench summary: failures=(\d+) unknowns=(\d+) cases=(\d+)")
@@ -135,8 +136,8 @@ def simulate(folder, module, name, design, kit, parameters, defines=()):
 
     # Compile the testbench with the kit's cell models
     start = time.monotonic()
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", *defines, *overrides,
-               "-s", top, "-o", str(image),
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f"-I{ROOT / 'benches'}",
+               *defines, *overrides, "-s", top, "-o", str(image),
                *(str(kit / file) for file in KIT_FILES), str(design), *map(str, bench_files)]
     compiled = run_tool(command, folder / f"{name}_compile.log")
     for line in compiled.stderr.strip().splitlines():

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import seq_bench  # noqa: E402
 
-PARAMETERS = ["WINDOW", "ATTACK_BOOSTS", "DECAY_WINDOWS"]
+PARAMETERS = seq_bench.MODULES["agc_ctrl"]
 
 CLEAN = (CASES / "seq_bench_clean.txt").read_text()
 CLEAN_SUMMARY = "seq_bench summary: failures=0 unknowns=0 cases=203"
@@ -174,7 +174,8 @@ def test_controller_without_parameters_fails():
 
 def test_parameters_read_from_rtl():
     values = seq_bench.read_parameters(CASES / "agc_parameters.sv", PARAMETERS)
-    assert values == {"WINDOW": 6, "ATTACK_BOOSTS": 3, "DECAY_WINDOWS": 12}
+    assert values == {"WINDOW": 6, "ATTACK_BOOSTS": 3, "ATTACK_RESTART_WINDOWS": 5, "DECAY_WINDOWS": 12,
+                      "DECAY_BOOSTS": 2, "SETTLE_CYCLES": 3, "SETTLE_MIN_STEP": 4}
 
 
 def test_project_rtl_has_the_parameters():

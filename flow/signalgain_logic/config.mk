@@ -22,8 +22,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export DONT_USE_CELLS += sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__dlclkp_4
 
 # Size the floorplan
-# The core is 60 um square, about a third filled by both modules, so that the stock grid still
-# places two straps on met4 and two on met5.
+# The core is 60 um square, so that the stock grid still places two straps on met4 and two on
+# met5. Both modules fill 57% of it after routing.
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 

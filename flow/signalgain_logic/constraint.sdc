@@ -4,7 +4,7 @@ current_design signalgain_logic
 
 set period 100.0
 set asynchronous {EN AGC HOLD HIGH LOW}
-set outputs {FAST READY GAIN[*] CLEAR LOOP}
+set outputs {SETTLE READY GAIN[*] CLEAR LOOP}
 
 # Define the system clock
 create_clock -name clk -period $period [get_ports CLK]
