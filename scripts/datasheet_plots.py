@@ -149,13 +149,13 @@ def plot_agc(spec, images):
     for corner in CORNERS:
         folder = spec / "agc" / corner
         times = np.loadtxt(folder / "agc_times.txt", ndmin=1)
-        if times.shape != (4,):
-            raise PlotError(f"{folder / 'agc_times.txt'} does not hold four times")
-        start, rise, fall, stop = times
+        if times.shape != (5,):
+            raise PlotError(f"{folder / 'agc_times.txt'} does not hold the tone frequency and four times")
+        frequency, start, rise, fall, stop = times
         data = read_table(folder / "agc_wave.txt", 11)
         vdd = float(corner.split("_")[2].replace("v", "."))
-        edges, levels = period_levels(data[:, 0], data[:, 1], start, stop, 0.4 * vdd / 1.8)
-        line, = axis.plot((edges + 50e-9) * 1e6, levels, label=corner)
+        edges, levels = period_levels(data[:, 0], data[:, 1], start, stop, 0.4 * vdd / 1.8, 1 / frequency)
+        line, = axis.plot((edges + 0.5 / frequency) * 1e6, levels, label=corner)
         code = sum((data[:, 3 + bit] > vdd / 2).astype(int) << bit for bit in range(8))
         code_axis.plot(data[::50, 0] * 1e6, code[::50], ":", color=line.get_color())
     axis.axhspan(-2.5, 2.5, color="grey", alpha=0.15)

@@ -6,7 +6,7 @@ from decimal import Decimal
 
 import numpy as np
 
-from bench_files import InputError, read_lines, resolve
+from bench_files import InputError, read_lines, read_table, resolve
 
 # Accept print rounding of the control voltage up to a thousandth of a step
 STEP_TOLERANCE = 1e-3
@@ -17,29 +17,7 @@ def progress(message):
 
 
 def read_sweep(path):
-    lines = read_lines(path)
-
-    # Parse control and gain pairs
-    rows = []
-    line_numbers = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise InputError(f"{path} line {number} has {len(fields)} columns, not control and gain_db")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path} line {number} is not numeric: {line.strip()[:60]!r}")
-        if not all(np.isfinite(row)):
-            raise InputError(f"{path} line {number} holds NaN or infinity")
-        rows.append(row)
-        line_numbers.append(number)
-    if not rows:
-        raise InputError(f"{path} holds no data")
-
-    table = np.array(rows)
+    table, line_numbers = read_table(path, 2, "control and gain_db")
     return table[:, 0], table[:, 1], line_numbers
 
 
