@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/signalgain.toml
 CORNER ?= tt_027C_1v80
-BENCHES := ac sweep hd3 noise offset stability headroom wake power agc agc_sweep agc_det
+BENCHES := ac sweep hd3 noise offset stability headroom wake power agc agc_tone agc_sweep dac agc_det
 SEQ := build/wake_seq
 LAYOUTS := vga_stage post_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -78,7 +78,7 @@ typical: seq layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # Run the shortest benches at the crossings, outside CI
-CROSSINGS := ss_n40C_1v98_low,ss_n40C_1v62_low,ff_085C_1v62_low,ss_085C_1v62_low,ff_n40C_1v98_high
+CROSSINGS := ss_n40C_1v98_low,ss_n40C_1v62_low,ff_085C_1v62_low,ss_085C_1v62_low,ff_n40C_1v98_high,ff_085C_1v62_high,ff_085C_1v98_high
 crossings: seq layout
 	signoff sim benches/crossings.toml ac stability headroom hd3 noise sweep wake agc_sweep agc_det \
 		--corner $(CROSSINGS) --out build/crossings

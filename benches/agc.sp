@@ -6,17 +6,17 @@ Signalgain gain loop
 * bench at every corner can't carry. The power bench runs them as transistors.
 .include $ROOT/build/agc_ctrl/signalgain_cosim.spice
 
-* Use Gear integration, as in the wake bench. The default tolerance and the KLU
-* solver cut the run time by more than half against the wake bench's settings,
-* and the sequencer's count and the loop's code sequence were checked at half
-* the step.
+* Use Gear integration at the default tolerance with the KLU solver, which
+* halved the run time against reltol=1e-4. The loop's figures were checked at
+* half the step.
 .param maxstep=2n tol=1e-3
 .csparam maxstep={maxstep}
 .csparam vsupply={vdd}
 .options method=gear reltol={tol} klu
 
 * tone levels and their switching times
-.param weak=7.5m strong=50m start=2.7u rise=19u fall=34u stop=60u
+.param tone=10e6 weak=7.5m strong=50m start=2.7u rise=19u fall=34u stop=55u
+.csparam tone={tone}
 .csparam start={start}
 .csparam rise={rise}
 .csparam fall={fall}
@@ -40,8 +40,8 @@ Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 * 15 mV input offset and the tone, stepped at zero crossings
 Venv envelope 0 pwl(0 0 {start} 0 {start + edge} {weak} {rise} {weak} {rise + edge} {strong}
 + {fall} {strong} {fall + edge} {weak})
-Bip ip 0 v = 0.9075 + v(envelope) * sin(2 * pi * 10e6 * (time - {start}))
-Bin in 0 v = 0.8925 - v(envelope) * sin(2 * pi * 10e6 * (time - {start}))
+Bip ip 0 v = 0.9075 + v(envelope) * sin(2 * pi * {tone} * (time - {start}))
+Bin in 0 v = 0.8925 - v(envelope) * sin(2 * pi * {tone} * (time - {start}))
 Rsp ip inp 100
 Rsn in inn 100
 
@@ -53,8 +53,15 @@ Cln outn 0 2p
 
 .control
 set num_threads=1
-save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
+save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 x1.xagc.cosim_loaded
+
+* link the controller's image into the run folder, where the wrapper names it
+shell ln -sf $ROOT/build/agc_ctrl/agc_ctrl.vvp agc_ctrl.vvp
 tran 1n $&stop 0 $&maxstep
+
+* check that the controller ran
+set cosim_flag = x1.xagc.cosim_loaded
+source $ROOT/benches/cosim_check.ngs
 
 * check that the offset loop released the controller
 let half = vsupply / 2
@@ -62,10 +69,11 @@ let ready_rise = 0
 meas tran ready_rise when v(ready)=half rise=1
 if ready_rise = 0
   echo "error: READY has not risen"
+  quit 1
 end
 
 * write the output and the code for the loop's figures
-echo "$&start $&rise $&fall $&stop" > agc_times.txt
+echo "$&tone $&start $&rise $&fall $&stop" > agc_times.txt
 linearize outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
 let outd = v(outp) - v(outn)
 set wr_singlescale

@@ -6,7 +6,7 @@ Signalgain supply power
 * Use Gear integration and a tight tolerance. The kit's flip-flops have almost no
 * capacitance on their storage nodes, and with the defaults the count depended on
 * the time step.
-.param maxstep=5n tol=1e-4 agc=0
+.param maxstep=5n tol=1e-4 agc=0 enabled=1
 .csparam agc={agc}
 .csparam maxstep={maxstep}
 .csparam vsupply={vdd}
@@ -22,10 +22,8 @@ Vctrl vctrl 0 0.2
 Vagc agc 0 {agc * vdd}
 Vhold hold 0 0
 
-* enable for 4 us, then power down with the clock still running
-* The outputs drift up for about 10 us after power-down, so the idle
-* current is taken 20 us after EN falls.
-Ven en 0 pwl(0 0 0.5u 0 0.501u {vdd} 4.5u {vdd} 4.501u 0)
+* enable after 0.5 us, clock from the system
+Ven en 0 pwl(0 0 0.5u 0 0.501u {vdd * enabled})
 Vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 
 * balanced source, 100 ohm per side
@@ -44,13 +42,7 @@ Cln outn 0 2p
 set num_threads=1
 save vdd vdd#branch ready x1.fast x1.loop x1.xseq.count_0_ x1.xseq.count_1_ x1.xseq.count_2_ x1.xseq.count_3_
 
-* Stop the loop mode once its active power is taken, since the power-down
-* figure is judged in VCTRL mode.
-if agc = 0
-  tran 1n 26.5u 0 $&maxstep
-else
-  tran 1n 4.5u 0 $&maxstep
-end
+tran 1n 4.5u 0 $&maxstep
 
 * log the count before each clock edge
 let half = vsupply / 2
@@ -85,10 +77,26 @@ if mode_right
 else
   echo "error: LOOP is $&loop_level V with agc = $&agc"
 end
+* Take the power-down current in VCTRL mode from a second run that starts
+* powered down, with CLK running. After an active run the followers charge
+* the 2 pF loads for about 10 us, so this start reaches the same state
+* without simulating that drift.
 if agc = 0
-  meas tran idle avg supply from=24.5u to=26.5u
+  alterparam enabled=0
+  reset
+  tran 1n 2.5u 0 $&maxstep
+  let supply = -i(vdd)
+  meas tran pd_ready max v(ready) from=0.45u to=2.45u
+  meas tran idle avg supply from=0.45u to=2.45u
+  meas tran idle_late avg supply from=1.45u to=2.45u
   let pd_ua = idle * 1e6
-  echo "pd_ua = $&pd_ua"
+  let pd_late_ua = idle_late * 1e6
+  echo "pd_late_ua = $&pd_late_ua"
+  if pd_ready lt vsupply / 2
+    echo "pd_ua = $&pd_ua"
+  else
+    echo "error: READY is high while EN is low"
+  end
 end
 .endc
 

@@ -6,13 +6,13 @@ Signalgain wake-up
 * bench at every corner can't carry. The power bench runs them as transistors.
 .include $ROOT/build/agc_ctrl/signalgain_cosim.spice
 
-* Use Gear integration and a tight tolerance. The kit's flip-flops have almost no
-* capacitance on their storage nodes, and with the defaults the count depended on
-* the time step.
-.param maxstep=2n tol=1e-4
+* Use Gear integration, as in the agc bench. With the controller in Icarus only the
+* sequencer's cells are transistors, and at the default tolerance with KLU they
+* gave the same count and release at half the step.
+.param maxstep=2n tol=1e-3
 .csparam maxstep={maxstep}
 .csparam vsupply={vdd}
-.options method=gear reltol={tol}
+.options method=gear reltol={tol} klu
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -40,8 +40,15 @@ Cln outn 0 2p
 
 .control
 set num_threads=1
-save outp outn ready x1.fast x1.xseq.count_0_ x1.xseq.count_1_ x1.xseq.count_2_ x1.xseq.count_3_
+save outp outn ready x1.fast x1.xseq.count_0_ x1.xseq.count_1_ x1.xseq.count_2_ x1.xseq.count_3_ x1.xagc.cosim_loaded
+
+* link the controller's image into the run folder, where the wrapper names it
+shell ln -sf $ROOT/build/agc_ctrl/agc_ctrl.vvp agc_ctrl.vvp
 tran 1n 32.5u 0 $&maxstep
+
+* check that the controller ran
+set cosim_flag = x1.xagc.cosim_loaded
+source $ROOT/benches/cosim_check.ngs
 
 * log the count before each clock edge
 let half = vsupply / 2

@@ -18,10 +18,10 @@ module agc_ctrl (
     localparam int WINDOW = 4;
     localparam int ATTACK_BOOSTS = 4;
     localparam int ATTACK_RESTART_WINDOWS = 2;
-    localparam int DECAY_WINDOWS = 3;
+    localparam int DECAY_WINDOWS = 2;
     localparam int DECAY_BOOSTS = 4;
     localparam int SETTLE_CYCLES = 2;
-    localparam int SETTLE_MIN_STEP = 2;
+    localparam int SETTLE_MIN_STEP = 4;
 
     localparam int RING_BITS = WINDOW / 2;
     localparam int MISSED_BITS = ATTACK_RESTART_WINDOWS > 2 ? $clog2(ATTACK_RESTART_WINDOWS) : 1;
