@@ -229,3 +229,36 @@ detector alone. Every loop row that they measure was met at every crossing.
 The largest step between codes, 0.986 dB at slow devices, -40 C and 1.98 V,
 leaves only 0.014 dB of the ``agc_step`` row's 1 dB, because the DAC's step
 grows with VDD and the gain curve is steepest when cold.
+
+Headroom at the fast, hot crossings
+-----------------------------------
+
+The ``headroom`` bench selects its devices by role (note on the headroom row
+failing on a leaking pull-down). It was run with ``signoff sim
+benches/crossings.toml headroom`` on 2026-12-23 at the fast, hot crossings,
+two of which were added to the crossings configuration for this purpose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Headroom (mV)
+     - Set by
+   * - ff_085C_1v62_low
+     - 151.4
+     - offset OTA input device ``XM1``
+   * - ff_085C_1v62_high
+     - 40.1
+     - offset OTA input device ``XM1``
+   * - ff_085C_1v98_high
+     - 230.1
+     - offset OTA load ``XM14``
+
+The 40.1 mV at fast devices, 85 C and 1.62 V with high resistors misses the
+row's 50 mV, independently of the input common mode (38 to 44 mV over the
+sweep). It is listed in ``signoff/pending``.
+
+The gain loop's benches (``agc``, ``agc_tone`` and ``agc_sweep``) have not
+yet been run at the crossings with the present controller, whose decay step
+grows over decays in a row. The loop's figures at ff_085C_1v62_low,
+ss_085C_1v62_low and ss_n40C_1v98_low are still to be recorded here.

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second review of the plan added cases S1 to S3,
 and a review of the first whole circuit, which simulated it, added C1 to C5.
 A review of the signed-off circuit added C6 and C7, and a review of the gain
-loop's plan, by hand calculation, added A1 to A5. Each finding below is kept with its failing case, its severity, the fix or the
+loop's plan, by hand calculation, added A1 to A5, and a review of the landed
+gain loop, which simulated it at further corners and inputs, added C8 to C13.
+Each finding below is kept with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. The covering runs are the
 benches of the sign-off configurations in ``signoff/``, which CI runs at every
 corner with ``make test``, and the crossing runs recorded in the crossings
@@ -241,3 +243,70 @@ note.
        netlist in Icarus through d_cosim, and the ``power`` bench runs its
        cells as transistors.
      - The timed run and the CI wall time, recorded in the README
+   * - C8
+     - Every gain change moves the outputs' DC by the offset at the pair
+       times the change of the gain stage's gain, and the offset loop
+       removed it with its 6 us time constant. The ``agc`` bench read -160
+       to -182 mV after the attack against a 200 mV signal peak.
+     - high
+     - The controller holds the offset loop in fast settle for two CLK
+       cycles after every code step of four codes or more (its SETTLE output,
+       OR-ed with the sequencer's FAST). Single-code steps issue no pulse,
+       because at low tones a pulse holds more DC than such a step leaves
+       (note on the gain loop with fast-settle pulses). Not met yet: the
+       settled windows read about -10 mV, but the periods just past the 2 us
+       guard read -52 to -77 mV while the attack is still moving.
+     - Row ``agc_dc`` of bench ``agc`` at every corner, open in
+       ``signoff/pending``, and the logic bench's settle-pulse cases with the
+       planted fault ``agc_settle_never``
+   * - C9
+     - A checkout whose path holds a capital letter lost the controller's
+       co-simulation image, because ngspice folds the ``.model`` line, and
+       the benches ran on with the controller's outputs stuck.
+     - high
+     - The image is named by a lower-case path relative to the run folder and
+       linked there before the first analysis. A constant output of the
+       wrapper must rise, or the bench ends with an error and no figure.
+     - ``tests/test_cosim_run.py`` from a folder named with capitals, and the
+       CI run from a clone under a path with capitals
+   * - C10
+     - The ``headroom`` bench counted every device above 100 nA as biased, so
+       a leaking pull-down of the detector read -367 and -440 mV at ff, 85 C.
+     - medium
+     - Devices are selected by role on the bench's post line. The crossing
+       ff_085C_1v62_high then showed 40.1 mV at the offset OTA's input pair,
+       which is listed in ``signoff/pending``.
+     - Row ``headroom`` at every corner, and the crossings note
+   * - C11
+     - At the hot, low-supply crossings the loop had not settled when the
+       ``agc`` bench ended, because the decay moved one code a window across
+       the flat top of the gain curve.
+     - medium
+     - The decay step grows 1, 2, 4, 8 codes over decays in a row, so the
+       decay takes 5.2 to 6.8 us at the sign-off corners (was 11.6 to
+       16.4 us). The DAC span is unchanged. The ``agc`` and ``agc_sweep``
+       benches have not yet been run at the three crossings with this
+       controller.
+     - Rows ``agc_decay`` and ``agc_ripple`` at every corner; the crossing
+       runs are still to be recorded in the crossings note
+   * - C12
+     - Flags armed for 200 ns of each 400 ns window missed the negative peaks
+       of a 3 MHz tone, and the code decayed falsely.
+     - medium
+     - The flags are armed for three cycles of four, the decay waits for two
+       quiet windows, and the attack step falls back only after two windows
+       without HIGH. The level rows at 2 and 20 MHz are met. The ripple rows
+       are not: at 2 MHz the fast-settle pulses hold up to about 180 mV, and
+       at 20 MHz the attack from code 0 has not ended 5 us before the run
+       stops.
+     - Rows ``agc_tone_low_level``, ``agc_tone_high_level``,
+       ``agc_tone_low_ripple`` and ``agc_tone_high_ripple`` of bench
+       ``agc_tone``, the ripple rows open in ``signoff/pending``
+   * - C13
+     - The loop's half-step run covered two corners of four.
+     - low
+     - Not yet repaired. The present controller's loop benches have not been
+       run at half their step (note on the loop's code sequence at half the
+       step).
+     - The note on the loop's code sequence at half the step
+

@@ -13,8 +13,9 @@ SOURCES = {
     "seq_bench": "RTL and synthesised netlist, Icarus",
     "seq_flow": "routed layout, OpenROAD",
     "agc_det": "transistors, agc_det alone, schematic",
+    "dac": "transistors, gain_dac alone, schematic",
 }
-COSIMULATED = {"agc": "controller in Icarus"}
+COSIMULATED = {"agc": "controller in Icarus", "agc_tone": "controller in Icarus"}
 
 
 def progress(message):

@@ -53,3 +53,7 @@ after the loop has settled, and the ripple reads 0.04 to 0.62 dB in the
 clean-clone CI run of 2026-12-23. Moving the LOW comparator to the positive
 peak would remove the limit cycle itself, at the cost of unequal loads on the
 two outputs, and was not tried.
+
+The step now falls back to 1 only after two windows in a row without HIGH,
+because a 2 MHz tone can leave one window without a positive peak in its armed
+time (note on the gain loop with fast-settle pulses).

@@ -45,3 +45,9 @@ None yet, and the requirement of an identical sequence is not met. The bench
 runs at ngspice's default tolerance to keep CI within its time, and a tighter
 tolerance doubles its run time. The datasheet's figures do not depend on the
 difference, since both runs give the same attack and decay to 0.1 us.
+
+The runs above predate the controller's fast-settle pulses, the longer arming
+and the growing decay step, and the new ``agc_tone`` bench. The ``agc`` and
+``agc_tone`` benches of the present controller have not yet been run at half
+their step at any corner, so the loop's convergence at the four corners,
+with the figures held to 0.1 dB and 0.1 us, is still to be shown.

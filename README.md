@@ -5,7 +5,7 @@ Signalgain is a SKY130 hard macro for the baseband of a radio receiver. It is a 
 The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pin sets the gain, as in the first circuit. In loop mode an on-chip gain-control loop holds the output at the level of the HD3 row, 400 mVpp differential times VDD over 1.8 V, for 10 MHz inputs of 30 to 200 mVpp: a detector on the outputs, a synthesised controller and a DAC on the steering gates.
 
 ```
-          VCTRL --> gain_dac (pass gate in VCTRL mode) --VG    FAST
+          VCTRL --> gain_dac (pass gate in VCTRL mode) --VG   SETTLE
                         ^ GAIN[7:0]                    |        |
  INP --> vga_stage --VP/VN--> post_amp --AP/AN--> out_buffer --+--> OUTP
  INN -->  (steering)           (R loads)           (LVT SF)    +--> OUTN
@@ -14,14 +14,14 @@ The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pi
                                                                |
          agc_ctrl <-- HIGH, LOW -- agc_det (AC-coupled comparators, flag latches)
  IBIAS --> bias_gen --> every tail and sink, off while EN is low
- CLK, EN --> wake_seq --> FAST, READY --> agc_ctrl (AGC, HOLD) --> GAIN, CLEAR, LOOP
+ CLK, EN --> wake_seq --> FAST, READY --> agc_ctrl (AGC, HOLD) --> GAIN, CLEAR, LOOP, SETTLE
 ```
 
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
 
-The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of a clean-clone CI run on 2026-12-23, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid` as its only failing row, which `signoff/pending` lists. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
+The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of a clean-clone CI run on 2026-12-23, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid`, `agc_dc`, `agc_tone_low_ripple` and `agc_tone_high_ripple` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
@@ -35,35 +35,35 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 | noise | nV/rtHz | 3.281 | 3.938 | 2.63 | 2.593 | vga_stage, post_amp extracted, rest schematic |
 | offset | mV | -2.858 to 3.427 |  |  |  | vga_stage, post_amp extracted, rest schematic |
 | highpass | kHz | 25.41 | 22 | 25.3 | 30.1 | vga_stage, post_amp extracted, rest schematic |
-| settle | mV | 0.1593 | 0.07281 | 0.6347 | 0.08997 | vga_stage, post_amp extracted, rest schematic |
+| settle | mV | 0.1581 | 0.07006 | 0.6292 | 0.08905 | vga_stage, post_amp extracted, rest schematic |
 | loop_margin | deg | 89.88 | 89.91 | 89.88 | 89.89 | vga_stage, post_amp extracted, rest schematic |
 | loop_margin_fast | deg | 83.24 | 82.71 | 83.24 | 83.7 | vga_stage, post_amp extracted, rest schematic |
 | cmfb_margin | deg | 71.82 | 76.31 | 74.89 | 67.85 | vga_stage, post_amp extracted, rest schematic |
 | function_typical | dB | 25.17 |  |  |  | vga_stage, post_amp extracted, rest schematic |
 | function_corners | dB | 25.17 | 26.44 | 28.14 | 23.91 | vga_stage, post_amp extracted, rest schematic |
 | power_active | mW | 4.576 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| power_down | uA | 0.1855 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| power_down | uA | 0.1457 |  |  |  | vga_stage, post_amp extracted, rest schematic |
 | model_high | dB | 0.4917 | 0.5531 | 0.5698 | 0.5256 | model against the transistors |
 | model_low | dB | 0.9401 | 0.9211 | 0.7785 | 0.8467 | model against the transistors |
 | logic_bench |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_reset |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_route |  | 0 |  |  |  | routed layout, OpenROAD |
-| logic_setup_slow | ns | 57.58 |  |  |  | routed layout, OpenROAD |
-| logic_hold_slow | ns | 0.6169 |  |  |  | routed layout, OpenROAD |
-| logic_setup_fast | ns | 58.98 |  |  |  | routed layout, OpenROAD |
-| logic_hold_fast | ns | 0.1521 |  |  |  | routed layout, OpenROAD |
-| wake_final | mV | 0.1505 | 0.4403 | 0.1862 | 0.1388 | vga_stage, post_amp extracted, rest schematic |
+| logic_setup_slow | ns | 58.29 |  |  |  | routed layout, OpenROAD |
+| logic_hold_slow | ns | 0.6229 |  |  |  | routed layout, OpenROAD |
+| logic_setup_fast | ns | 59.23 |  |  |  | routed layout, OpenROAD |
+| logic_hold_fast | ns | 0.1544 |  |  |  | routed layout, OpenROAD |
+| wake_final | mV | 0.1505 | 0.4402 | 0.1864 | 0.1388 | vga_stage, post_amp extracted, rest schematic |
 | noise_load_counted | nV/rtHz | 0.7787 | 0.8903 | 0.5831 | 0.6473 | vga_stage, post_amp extracted, rest schematic |
-| release | us | 1.638 | 1.638 | 1.638 | 1.638 | vga_stage, post_amp extracted, rest schematic |
+| release | us | 1.638 | 1.638 | 1.638 | 1.637 | vga_stage, post_amp extracted, rest schematic |
 | gain_max_hot_low | dB | 24.28 | 26.53 | 26.53 | 21.93 | vga_stage, post_amp extracted, rest schematic |
 | headroom | mV | 189.2 | 90.93 | 121.6 | 239.5 | vga_stage, post_amp extracted, rest schematic |
 | gain_cm_max | dB | 25.22 | 26.46 | 28.2 | 24.01 | vga_stage, post_amp extracted, rest schematic |
 | gain_cm_min | dB | -31.55 | -22.38 | -42.82 | -45.24 | vga_stage, post_amp extracted, rest schematic |
-| agc_level_weak | dB | -0.949 | -0.764 | -0.602 | -1.042 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
-| agc_level_strong | dB | 0.248 | 0.007 | 0.061 | -0.166 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
-| agc_attack | us | 3.3 | 3.3 | 2.5 | 5.8 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
-| agc_decay | us | 14.4 | 16.4 | 11.6 | 13.2 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
-| agc_ripple | dB | 0.042 | 0.04 | 0.624 | 0.131 | vga_stage, post_amp extracted, rest schematic, controller in Icarus |
+| agc_level_weak | dB | -0.769 | -0.158 | -0.272 | -0.926 | vga_stage, post_amp extracted, rest schematic |
+| agc_level_strong | dB | -0.269 | -0.4 | 0.006 | -0.175 | vga_stage, post_amp extracted, rest schematic |
+| agc_attack | us | 2.8 | 3.2 | 5.2 | 8.5 | vga_stage, post_amp extracted, rest schematic |
+| agc_decay | us | 6 | 6.8 | 5.2 | 6 | vga_stage, post_amp extracted, rest schematic |
+| agc_ripple | dB | 0.012 | 0.011 | 0.012 | 0.73 | vga_stage, post_amp extracted, rest schematic |
 | agc_code_gain_max | dB | 25.27 | 26.53 | 28.29 | 24.05 | vga_stage, post_amp extracted, rest schematic |
 | agc_code_gain_min | dB | -66.83 | -34.73 | -60.38 | -70.36 | vga_stage, post_amp extracted, rest schematic |
 | agc_step | dB | 0.6992 | 0.5392 | 0.8145 | 0.9485 | vga_stage, post_amp extracted, rest schematic |
@@ -73,15 +73,23 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 | agc_trip_high_mismatch | dB | -0.2142 to 0.1658 |  |  |  | agc_det alone, schematic |
 | agc_trip_low_mismatch | dB | -0.3841 to 0.3158 |  |  |  | agc_det alone, schematic |
 | hd3_mid | dBc | -32.77 | -34.26 | -29.46 | -31.44 | vga_stage, post_amp extracted, rest schematic |
-| power_loop | mW | 4.764 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| power_loop | mW | 4.765 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| agc_dc | mV | -62.69 | -57.76 | -52.32 | -76.93 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_low_level | dB | 0.226 | -1.712 | -1.828 | -0.491 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_low_ripple | dB | 0.808 | 6.065 | 5.165 | 1.635 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_high_level | dB | 0.167 | -0.427 | -1.751 | -0.262 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_high_ripple | dB | 3.283 | 1.339 | 5.58 | 0.045 | vga_stage, post_amp extracted, rest schematic |
+| dac_monotonic | mV | 3.17 | 2.82 | 2.85 | 3.49 | gain_dac alone, schematic |
+| dac_code0 | V | 0.4855 | 0.4858 | 0.4852 | 0.485 | gain_dac alone, schematic |
+| dac_code255 | V | 1.214 | 1.214 | 1.215 | 1.214 | gain_dac alone, schematic |
 
 The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The logic rows run once, from the Icarus testbenches of both modules and from the kit's OpenROAD flow on both, and stand under tt_027C_1v80, where the specification places them. The `agc` rows come from the whole circuit with the controller's netlist in Icarus (section Simulating the logic), the `agc_sweep` rows from the analog top with the code driven by the bench, and the `agc_trip` rows from the detector alone, on the out_buffer's output resistance.
 
 In VCTRL mode the first mode's rows stay close to what they gave before the loop was added, and every one is still met. The loop's blocks load the circuit: the detector's coupling capacitors and the DAC's pass gates take the bandwidth from 366.4 to 362.1 MHz at tt_027C_1v80 and from 298.8 to 295.3 MHz at ss_085C_1v62, and the controller's cells and the loop's switches add 85 nA of leakage to the powered-down current (0.100 to 0.186 uA). The settling error moved by up to 0.007 mV (0.153 to 0.159 mV at tt_027C_1v80), the model's errors by up to 0.003 dB, and the high-pass corner, the offset, `wake_final`, `function_corners` and `gain_max_hot_low` in their third or fourth digit. The logic's slacks changed with the larger routed block (setup 76.05 to 57.58 ns at the slow corner). The other rows are the same to the printed digit.
 
-`signoff/pending` holds one row, `hd3_mid`. At +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc.
+`signoff/pending` holds five items. `hd3_mid` is missed because at +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc. `agc_dc`, `agc_tone_low_ripple` and `agc_tone_high_ripple` are the first cut of the loop's new rows, described under Loop mode, with one attempt each. The fifth item is the `headroom` row's 40.1 mV at the crossing of fast devices, 85 C and 1.62 V with high resistors (`doc/crossings.rst`).
 
-The sign-off plants six faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `agc_monotonic`. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short) and `agc_hold_ignored` (the controller stepping the code while HOLD is high) fail `logic_bench`.
+The sign-off plants seven faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `dac_monotonic` on the DAC alone. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short), `agc_hold_ignored` (the controller stepping the code while HOLD is high) and `agc_settle_never` (the controller's fast-settle pulse never issued) fail `logic_bench`.
 
 | Row | Limit |
 |---|---|
@@ -114,6 +122,11 @@ The sign-off plants six faults, each a patch in `tests/faults/` applied to a cop
 | agc_trip_high, agc_trip_low | each comparator's trip within 0.5 dB of +1 dB and -1 dB of 200 mV times VDD over 1.8 V, differential peak, at every corner, and the `_mismatch` rows over 30 samples at tt |
 | hd3_mid | at most -40 dBc at 400 mVpp differential output, 10 MHz, with the gain set to +6 dB |
 | power_loop | at most 6 mW active in loop mode, typical corner |
+| agc_dc | outputs' DC difference, mean over each tone period, at most 40 mV either way outside the 2 us after each input step, in the `agc` bench |
+| agc_tone_low_level, agc_tone_high_level | settled output within 2.5 dB of the target for a 200 mVpp tone at 2 and at 20 MHz, on from READY |
+| agc_tone_low_ripple, agc_tone_high_ripple | at most 1 dB peak to peak over the last 5 us of those runs |
+| dac_monotonic | every step of the gain DAC alone at least 0 mV |
+| dac_code0, dac_code255 | code 0 at most 0.5 V and code 255 at least 1.2 V at 1.62 V supply |
 
 ## Loop mode
 
@@ -123,11 +136,23 @@ In loop mode the gain is set by an 8-bit code instead of the VCTRL pin. The dete
 |---|---|
 | `gain_dac` | 8-bit DAC referenced to VDD by resistor ratios alone: bits 7 and 6 drive binary legs and bits 5 to 0 an R-2R ladder of one 168 kohm unit, with a divider that places code 0 at 0.30 VDD and code 255 at 0.75 VDD. A low-threshold pass gate joins the VCTRL pin to the steering gates in VCTRL mode, when the DAC draws no current. 60 devices. |
 | `agc_det` | OUTP and OUTN AC-coupled through MIM capacitors onto bias points that differ by a resistor-ratio fraction of VDD, one pair per threshold. Each of the two continuous-time comparators sets a flag latch, HIGH at +1 dB and LOW at -1 dB of a 200 mV differential peak at 1.8 V, which the controller clears. Off with LOOP low. |
-| `agc_ctrl` | Synthesised to 99 of the kit's cells, with its own clock gate and a mode latch. Runs only while EN, READY and the latched AGC are high, so in VCTRL mode and in power-down no register toggles. |
+| `agc_ctrl` | Synthesised to 108 of the kit's cells, with its own clock gate and a mode latch. Runs only while EN, READY and the latched AGC are high, so in VCTRL mode and in power-down no register toggles. Its SETTLE output, the sequencer's FAST OR-ed with the controller's own fast-settle pulse, drives the offset loop. |
 
-The controller's window is four CLK cycles. CLEAR holds both flags reset for the first two cycles and they are armed for the last two, so every window sees two positive peaks of a 10 MHz tone. At the window's last edge both flags are sampled into one flip-flop each, and on the next edge the code is updated: a set HIGH raises the code, and a clear LOW lowers it by one. Consecutive HIGH windows raise it by 1, 2, 4 and then 8 codes, so the loop crosses the flat top of the gain curve quickly without overshooting the window where the curve is steep. HOLD freezes the code. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes.
+The controller's window is four CLK cycles. CLEAR holds both flags reset for the first cycle, and they are armed for the other three (300 ns), so a window sees the peaks of every tone from 2 to 20 MHz in most windows. At the window's last edge both flags are sampled into one flip-flop each, and on the next edge the code is updated.
 
-A gain change moves the output's DC by the input offset times the change of the gain stage's gain, and the offset loop removes it with its time constant of about 6 us. The detector's AC coupling keeps that transient out of the comparison, and the ADC sees it. In the `agc` bench of the same run, with the 15 mV input offset, the outputs' DC difference reached -160 to -182 mV over the corners after the step to 200 mVpp, worst at ss_n40C_1v62.
+| Window seen | Code change |
+|---|---|
+| HIGH set | up by 1, 2, 4 and then 8 codes over HIGH windows in a row; the step falls back to 1 only after two windows without HIGH |
+| LOW set, HIGH clear | none |
+| neither flag, in two windows in a row | down by 1, 2, 4 and then 8 codes over decays in a row; either flag restarts the count and the step |
+
+Two quiet windows hold 600 ns of armed time, longer than a period of the lowest tone, so a tone that is in range does not decay falsely, and a run of quiet windows still crosses the flat top of the gain curve in a few microseconds. HOLD freezes the code and every count. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes.
+
+A gain change moves the output's DC by the input offset at the pair times the change of the gain stage's gain, and the slow offset loop removes it with its time constant of about 6 us. The controller therefore holds the offset loop in its fast settle for two CLK cycles (time constant near 0.12 us) after every code step of four codes or more, which happen while the loop crosses the flat top or follows a large input step. Single-code steps issue no pulse. They move the DC by a few millivolts, and a pulse at a low tone holds a correction of up to about 180 mV (at 2 MHz), because the fast loop follows the tone. The detector's AC coupling keeps the remaining DC out of the comparison, and the ADC sees it. In the `agc` bench of the CI run recorded below, with the 15 mV input offset, the settled windows read about -10 mV of DC, but the tone periods just past 2 us after the step to 200 mVpp, where the attack is still pulling the output down from about 8 dB over the target, read -52 to -77 mV, so the `agc_dc` row (40 mV) is not yet met. The landed loop without the pulses read -160 to -182 mV.
+
+The DAC's span is fixed to VDD: code 0 lies at 0.486 V and code 255 at 1.2145 V at 1.62 V supply at every corner, and the least step between codes is 2.82 to 3.49 mV (`dac` bench, rows `dac_code0`, `dac_code255` and `dac_monotonic`, the DAC alone on its schematic). At 1.62 V about half of the codes lie on the flat top of the gain curve.
+
+The loop regulates tones from 2 to 20 MHz: with a 200 mVpp tone on from READY the settled level lies within the rows' 2.5 dB at both ends at every corner (`agc_tone` bench, rows `agc_tone_low_level` and `agc_tone_high_level`). Its ripple does not yet meet 1 dB at three corners for either tone (rows `agc_tone_low_ripple` and `agc_tone_high_ripple`, in `signoff/pending`). At 2 MHz the fast-settle pulses of the attack leave up to about 180 mV of DC, and at 20 MHz the attack from code 0 has not ended 5 us before the 18 us run stops. The note on the gain loop with fast-settle pulses in `doc/failures/` records the controller's first cuts.
 
 ### Simulating the logic
 
@@ -144,7 +169,9 @@ A 2 us run of the whole circuit in loop mode at ss_085C_1v62 was timed before th
 | 42 cells toggling, KLU solver | 79 |
 | the R-2R DAC and the 42-cell logic's netlist in Icarus through d_cosim | 72 |
 
-The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `wake` benches therefore run the controller's gate-level netlist, with the kit's cell models, in Icarus through ngspice's d_cosim, and its outputs reach the analog blocks through one kit buffer each as transistors (`scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The `power` bench runs the controller's cells as transistors, so its leakage and switching count in both power rows. The `agc` bench uses ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth), the sequencer's release and the loop's figures did not move at half the step. The loop's code sequence did, in one window at each of the two corners checked, where the output's peak sat within a few hundredths of a dB of a threshold, so the requirement of an identical sequence is not met yet (note on the loop's code sequence at half the step, in `doc/failures/`).
+The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `wake` benches therefore run the controller's gate-level netlist, with the kit's cell models, in Icarus through ngspice's d_cosim, and its outputs reach the analog blocks through one kit buffer each as transistors (`scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The `power` bench runs the controller's cells as transistors, so its leakage and switching count in both power rows. The `agc` bench uses ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth), the sequencer's release and the loop's figures did not move at half the step. The loop's code sequence did, in one window at each of the two corners checked, where the output's peak sat within a few hundredths of a dB of a threshold, so the requirement of an identical sequence is not met yet (note on the loop's code sequence at half the step, in `doc/failures/`). That run predates the present controller, whose loop benches have not yet been run at half their step.
+
+The `wake` bench now uses the same solver settings. With the controller in Icarus only the sequencer's cells are transistors there, and scratch runs at tt_027C_1v80 and ss_085C_1v62 on 2026-12-23 gave the same count sequence and release, and the settling error and final value to within 0.03 uV, in half the time (178 against 360 s a corner). That is a check at the same step with another tolerance, not at half the step, and the half-step run at the four corners is still to be made. The `power` bench keeps reltol=1e-4, because at the default tolerance its count skipped from 6 to 15 (note on the power bench miscounting). It takes the power-down current from a second run that starts powered down, with CLK running, instead of waiting 20 us for the outputs' drift after an active run. The two agree to within the drift that is left after 40 us (note on the power bench miscounting), and the powered-down start reads 0.147 uA at tt_027C_1v80 where the old bench read 0.186 uA after 20 us of drift.
 
 ## Layout
 
@@ -194,7 +221,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. On 8 cores a whole `.ci/run` on a fresh clone with an empty HOME took 36 min 51 s of wall time on 2026-12-23 at the last revision that changed code, with nothing else running, of which `make test` took 2193 s. That is over the 30 minutes that CI aims at. The long poles are the `agc` bench (60 us of whole-circuit transient at each corner, about 17 min each, and the fourth corner starts only when a core frees), the `power` bench with the controller's cells as transistors, and the planted faults (562 s, mostly `dac_bits_swapped` rerunning `agc_sweep` and `buffer_skips_post_amp` rerunning the model at every corner). Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with `hd3_mid` open, and its figures were identical to those of an earlier clean-clone run of the same circuits, which the tables above come from.
+`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23, before the changes below, took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME, passed in 29 min 4 s, and `make test` took 1721 s of wall time and 182.6 CPU minutes (10815 s user and 141 s system, as `.ci/run` now prints). Both budgets are missed, and the CPU figure is inflated by six scratch runs at the lowest priority (the loop's crossing runs) that shared the machine with its second half. The savings banked are the `power` bench's power-down figure from a powered-down start (about 8 CPU minutes), the `wake` bench at the default tolerance with KLU (about 12 CPU minutes), and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 103 s against 535 s). They were outweighed by the new `agc_tone` runs (eight runs of 18 us, 20 MHz costing about 26 CPU seconds per simulated microsecond) and by the `agc` bench, which the controller's fast-settle pulses and its longer settled windows (55 us against 60 us, but about 18 against 12 CPU seconds per microsecond) made dearer. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the four rows that `signoff/pending` lists failing, and the tables above come from that run.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
