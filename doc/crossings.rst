@@ -258,7 +258,72 @@ The 40.1 mV at fast devices, 85 C and 1.62 V with high resistors misses the
 row's 50 mV, independently of the input common mode (38 to 44 mV over the
 sweep). It is listed in ``signoff/pending``.
 
-The gain loop's benches (``agc``, ``agc_tone`` and ``agc_sweep``) have not
-yet been run at the crossings with the present controller, whose decay step
-grows over decays in a row. The loop's figures at ff_085C_1v62_low,
-ss_085C_1v62_low and ss_n40C_1v98_low are still to be recorded here.
+Gain loop at the crossings
+--------------------------
+
+The loop's benches were run with ``signoff sim benches/crossings.toml`` on
+2026-12-23 with the present controller (flags armed for three cycles of four,
+decay after two quiet windows with a step growing 1, 2, 4, 8, fast-settle
+pulses after steps of four codes or more) at the three crossings where the
+landed loop had not settled. Gain stage and post-amplifier extracted, rest
+schematic, controller in Icarus. The runs at ff_085C_1v62_low and
+ss_n40C_1v98_low of ``agc`` were made a second time after the first, started
+at the lowest priority beside a CI run, hit signoff's 30-minute time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_085C_1v62_low
+     - ss_085C_1v62_low
+     - ss_n40C_1v98_low
+   * - Level, 30 mVpp (dB)
+     - -0.87
+     - -0.81
+     - no value
+   * - Level, 200 mVpp (dB)
+     - -0.53
+     - +0.08
+     - no value
+   * - Attack (us)
+     - 8.9
+     - 5.8
+     - no value
+   * - Decay (us)
+     - 7.6
+     - 7.6
+     - no value
+   * - Ripple (dB)
+     - 3.84 (missed)
+     - 0.013
+     - no value
+   * - Outputs' DC (mV)
+     - -55.4 (missed)
+     - -59.2 (missed)
+     - no value
+   * - Level and ripple at 2 MHz (dB)
+     - -2.87 and 5.86 (missed)
+     - -2.30 and 3.73 (ripple missed)
+     - -1.61 and 4.89 (ripple missed)
+   * - Level and ripple at 20 MHz (dB)
+     - -0.63 and 3.91 (ripple missed)
+     - -0.29 and 1.25 (ripple missed)
+     - +0.44 and 0.03
+   * - Gain at code 0 and 255 (dB)
+     - 21.93 and -38.60
+     - 23.06 and -37.95
+     - 25.26 and -69.20
+   * - Largest step, least drop between codes (dB)
+     - 0.519 and 0
+     - 0.532 and 0
+     - 0.986 and 0
+
+At ss_n40C_1v98_low the ``agc`` run gave no figure, because the strong level
+never settled: on the steepest slope of the gain curve (0.986 dB a code) the
+growing decay step overshoots, so the code cycles between 100 and 115 (decays
+of 1, 2, 4 and 8 codes, then attacks of 1, 2, 4 and 8 codes). The same
+overshoot sets the 3.84 dB of ripple at ff_085C_1v62_low. The growing decay
+step therefore mends the slow decay across the flat top at the hot crossings
+but breaks regulation where the curve is steep, and a decay step that grows
+only while the gain per code is small (or a DAC span that follows the gain
+curve) is still needed. These crossings are listed in ``signoff/pending``.

@@ -284,11 +284,12 @@ note.
      - medium
      - The decay step grows 1, 2, 4, 8 codes over decays in a row, so the
        decay takes 5.2 to 6.8 us at the sign-off corners (was 11.6 to
-       16.4 us). The DAC span is unchanged. The ``agc`` and ``agc_sweep``
-       benches have not yet been run at the three crossings with this
-       controller.
-     - Rows ``agc_decay`` and ``agc_ripple`` at every corner; the crossing
-       runs are still to be recorded in the crossings note
+       16.4 us). The DAC span is unchanged. Not met at the crossings: the
+       growing decay step overshoots on the steepest slope, so at
+       ss_n40C_1v98_low the strong level cycles between codes 100 and 115,
+       and ff_085C_1v62_low reads 3.84 dB of ripple.
+     - Rows ``agc_decay`` and ``agc_ripple`` at every corner, and the loop's
+       crossing runs in the crossings note, listed in ``signoff/pending``
    * - C12
      - Flags armed for 200 ns of each 400 ns window missed the negative peaks
        of a 3 MHz tone, and the code decayed falsely.

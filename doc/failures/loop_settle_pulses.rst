@@ -59,3 +59,8 @@ the 2 MHz runs suffer the held correction above, and at 20 MHz the attack from
 code 0 had not ended 5 us before the 18 us run stopped. A faster attack
 across the flat top, a DAC span that follows the gain curve, or both, are the
 repairs still to be tried. The three rows stay in ``signoff/pending``.
+
+At the crossings the growing decay step is itself a hazard. Where the gain
+curve is steepest (ss, -40 C, 1.98 V with low resistors, 0.986 dB a code) a
+decay of 8 codes raises the gain by about 8 dB, so the strong level cycled
+between codes 100 and 115 and never settled (crossings note).
