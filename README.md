@@ -89,7 +89,7 @@ In VCTRL mode the first mode's rows stay close to what they gave before the loop
 
 Against the clean-clone CI run of the landed loop on 2026-12-23, the present controller, which now drives the offset loop's fast-settle pin through SETTLE, and the `wake` bench's solver settings moved the first mode's rows only in their last digits: `settle` by at most 5.5 uV, `release` by at most 0.5 ns, `function_corners` by at most 0.006 dB and `wake_final` by at most 0.1 uV. `power_down` moved from 0.185 to 0.146 uA because its bench now starts powered down instead of averaging the outputs' drift 20 us after an active run (note on the power bench miscounting), and `power_loop` from 4.764 to 4.765 mW with the controller's 108 cells. The logic's slacks grew (setup 57.58 to 58.29 ns at the slow corner).
 
-`signoff/pending` holds seven items. `hd3_mid` is missed because at +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc. `agc_dc`, `agc_tone_low_ripple` and `agc_tone_high_ripple` are the first cut of the loop's new rows, described under Loop mode, with one attempt each. Two items are crossings (`doc/crossings.rst`): the `headroom` row's 40.1 mV at fast devices, 85 C and 1.62 V with high resistors, and the loop at the cold, high-supply crossing, where the growing decay step overshoots on the steepest slope and the strong level never settles. The last is the CI budget, described under Using the project.
+`signoff/pending` holds eight items. `hd3_mid` is missed because at +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc. `agc_dc`, `agc_tone_low_ripple` and `agc_tone_high_ripple` are the first cut of the loop's new rows, described under Loop mode, with one attempt each. Two items are crossings (`doc/crossings.rst`): the `headroom` row's 40.1 mV at fast devices, 85 C and 1.62 V with high resistors, and the loop at the cold, high-supply crossing, where the growing decay step overshoots on the steepest slope and the strong level never settles. The last two are the CI budget, described under Using the project, and the half-step runs of the loop benches and of the `wake` bench at its new tolerance, which are still to be made.
 
 The sign-off plants seven faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `dac_monotonic` on the DAC alone. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short), `agc_hold_ignored` (the controller stepping the code while HOLD is high) and `agc_settle_never` (the controller's fast-settle pulse never issued) fail `logic_bench`.
 
