@@ -4,10 +4,10 @@
 
 module agc_ctrl_model #(
     parameter int WINDOW = 0,
-    parameter int ATTACK_BOOSTS = 0,
-    parameter int ATTACK_RESTART_WINDOWS = 0,
+    parameter int CLEAR_CYCLES = 0,
+    parameter int MAX_SHIFT = 0,
     parameter int DECAY_WINDOWS = 0,
-    parameter int DECAY_BOOSTS = 0,
+    parameter int IDLE_WINDOWS = 0,
     parameter int SETTLE_CYCLES = 0,
     parameter int SETTLE_MIN_STEP = 0
 ) (
@@ -32,26 +32,47 @@ module agc_ctrl_model #(
     logic   step_due;
     integer code;
     integer cycle;
-    integer missed_windows;
     integer quiet_windows;
-    integer boost;
-    integer fall;
-    integer settle_left;
+    integer idle_windows;
+    integer shift;
+    bit     rising;
+    bit     halving;
+    bit     growing;
+    bit     streak;
+    bit     decay;
+    bit     pinned;
+    bit     settling;
+    integer search_ends = 0;
 
     // Take the mode as EN rises
     always @(posedge EN) mode = AGC;
 
     assign LOOP = EN && mode === 1'b1;
 
-    // Move the code by a signed step, within 0 to 255, and start the pulse after a large move
+    // Move the code by a signed step, within 0 to 255, and start the pulse after a large growing move
     task automatic move(input integer step);
         integer target;
         target = code + step;
         if (target > 255) target = 255;
         if (target < 0) target = 0;
-        if (target - code >= SETTLE_MIN_STEP || code - target >= SETTLE_MIN_STEP)
-            settle_left = SETTLE_CYCLES;
+        if (growing && (target - code >= SETTLE_MIN_STEP || code - target >= SETTLE_MIN_STEP))
+            settling = 1'b1;
         code = target;
+    endtask
+
+    // Size the next step from the direction of the last ones
+    // A move that continues a run in one direction doubles the step, unless a reversal started a
+    // halving search, which halves every step until it is back at one code. A halving move starts no
+    // run.
+    task automatic size_step(input bit up);
+        bit same;
+        same = up == rising;
+        growing = same && streak && !halving;
+        if (growing) shift = (shift < MAX_SHIFT) ? shift + 1 : shift;
+        else         shift = (shift > 0) ? shift - 1 : 0;
+        streak = same && !halving;
+        halving = (halving || !same) && shift != 0;
+        rising = up;
     endtask
 
     // Run one CLK edge of the loop mode
@@ -59,42 +80,49 @@ module agc_ctrl_model #(
         if (!EN) begin
             code = 0;
             cycle = 0;
-            missed_windows = 0;
             quiet_windows = 0;
-            boost = 0;
-            fall = 0;
-            settle_left = 0;
+            idle_windows = 0;
+            shift = 0;
+            rising = 1'b0;
+            halving = 1'b0;
+            streak = 1'b0;
+            settling = 1'b0;
             hold_seen = 1'b0;
             high_seen = 1'b0;
             low_seen = 1'b0;
             step_due = 1'b0;
         end else if (LOOP) begin
-            // Count the pulse down
-            if (settle_left > 0) settle_left--;
+            // Release the pulse on the edge that closes phase SETTLE_CYCLES
+            // The release is decoded from the window count, as in the RTL, rather than counted down,
+            // because a fall of READY takes the count back to phase 0 and moves the release with it.
+            if (cycle == SETTLE_CYCLES % WINDOW) settling = 1'b0;
 
             // Step the code on the flags taken at the edge before
             if (step_due) begin
-                if (high_seen) begin
-                    move(1 << boost);
-                    boost = (boost < ATTACK_BOOSTS - 1) ? boost + 1 : boost;
-                    missed_windows = 0;
-                end else begin
-                    missed_windows++;
-                    if (missed_windows == ATTACK_RESTART_WINDOWS) begin
-                        boost = 0;
-                        missed_windows = 0;
-                    end
-                end
-
+                decay = 1'b0;
                 if (high_seen || low_seen) begin
                     quiet_windows = 0;
-                    fall = 0;
                 end else begin
                     quiet_windows++;
                     if (quiet_windows == DECAY_WINDOWS) begin
-                        move(-(1 << fall));
-                        fall = (fall < DECAY_BOOSTS - 1) ? fall + 1 : fall;
+                        decay = 1'b1;
                         quiet_windows = 0;
+                    end
+                end
+
+                pinned = code == (high_seen ? 255 : 0);
+                if ((high_seen || decay) && !pinned) begin
+                    size_step(high_seen);
+                    move(high_seen ? 1 << shift : -(1 << shift));
+                    idle_windows = 0;
+                end else if (low_seen && !high_seen) begin
+                    if (idle_windows == IDLE_WINDOWS - 1) begin
+                        shift = 0;
+                        halving = 1'b0;
+                        streak = 1'b0;
+                        search_ends++;
+                    end else begin
+                        idle_windows++;
                     end
                 end
             end
@@ -113,7 +141,7 @@ module agc_ctrl_model #(
     end
 
     assign GAIN   = code[7:0];
-    assign CLEAR  = cycle == 0;
-    assign SETTLE = FAST || settle_left > 0;
+    assign CLEAR  = cycle < CLEAR_CYCLES;
+    assign SETTLE = FAST || settling;
 
 endmodule

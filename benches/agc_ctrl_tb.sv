@@ -4,10 +4,10 @@
 
 module agc_ctrl_tb #(
     parameter int WINDOW = 0,
-    parameter int ATTACK_BOOSTS = 0,
-    parameter int ATTACK_RESTART_WINDOWS = 0,
+    parameter int CLEAR_CYCLES = 0,
+    parameter int MAX_SHIFT = 0,
     parameter int DECAY_WINDOWS = 0,
-    parameter int DECAY_BOOSTS = 0,
+    parameter int IDLE_WINDOWS = 0,
     parameter int SETTLE_CYCLES = 0,
     parameter int SETTLE_MIN_STEP = 0
 );
@@ -22,6 +22,8 @@ module agc_ctrl_tb #(
     localparam int EN_PHASES = 12;
     localparam int RANDOM_WINDOWS = 600;
     localparam int LONGEST_RUN = 8;
+    localparam int LONGEST_TRACK = 40;
+    localparam int WIDEST_BAND = 8;
     localparam int PLAN_LIMIT = 1000;
     localparam int SEED = 7;
     localparam int CYCLE_LIMIT = 20000;
@@ -47,12 +49,18 @@ module agc_ctrl_tb #(
 
     // Expected loop state, and whether the last code edge issued a pulse
     int code = 0;
-    int boost = 0;
-    int missed = 0;
+    int last_code = 0;
+    int shift = 0;
+    bit rising = 1'b0;
+    bit halving = 1'b0;
+    bit streak = 1'b0;
+    bit grew = 1'b0;
     int quiet = 0;
-    int fall = 0;
+    int idle = 0;
     int moved = 0;
     bit pulsed = 1'b0;
+    int settle_falls = 0;
+    realtime settle_fall_edge = 0.0;
 
 `ifdef NETLIST
     agc_ctrl dut (
@@ -94,13 +102,13 @@ module agc_ctrl_tb #(
 `endif
 
     agc_ctrl_model #(
-        .WINDOW                (WINDOW),
-        .ATTACK_BOOSTS         (ATTACK_BOOSTS),
-        .ATTACK_RESTART_WINDOWS(ATTACK_RESTART_WINDOWS),
-        .DECAY_WINDOWS         (DECAY_WINDOWS),
-        .DECAY_BOOSTS          (DECAY_BOOSTS),
-        .SETTLE_CYCLES         (SETTLE_CYCLES),
-        .SETTLE_MIN_STEP       (SETTLE_MIN_STEP)
+        .WINDOW         (WINDOW),
+        .CLEAR_CYCLES   (CLEAR_CYCLES),
+        .MAX_SHIFT      (MAX_SHIFT),
+        .DECAY_WINDOWS  (DECAY_WINDOWS),
+        .IDLE_WINDOWS   (IDLE_WINDOWS),
+        .SETTLE_CYCLES  (SETTLE_CYCLES),
+        .SETTLE_MIN_STEP(SETTLE_MIN_STEP)
     ) model (
         .CLK   (CLK),
         .EN    (EN),
@@ -209,44 +217,102 @@ module agc_ctrl_tb #(
         return 3.0 + 7.0 * (index % 6) + 50.0 * ((index / 6) % 2);
     endfunction
 
-    // Find the code after a run of HIGH windows from a given attack step
-    function automatic int raised(input int from, input int windows, input int from_boost);
-        int step = 1 << from_boost;
-        for (int number = 0; number < windows; number++) begin
-            from = (from + step > 255) ? 255 : from + step;
-            if (step < 1 << (ATTACK_BOOSTS - 1)) step *= 2;
+    // Count the falls of SETTLE, with the CLK edge of the last one
+    always @(negedge SETTLE) begin
+        if (en_fell) begin
+            settle_falls++;
+            settle_fall_edge = last_rise;
         end
-        return from;
+    end
+
+    // Find the step of a shift, capped at the top step
+    function automatic int step_of(input int power);
+        return 1 << (power < MAX_SHIFT ? power : MAX_SHIFT);
     endfunction
 
+    // Find the step of move n of a run that reverses the last direction from a one-code step
+    // The reversal and the move after it, which only starts the run, are one code each. A run of HIGH
+    // windows from reset is such a run, because reset leaves the last direction down.
+    function automatic int run_step(input int number);
+        return number <= 2 ? 1 : step_of(number - 2);
+    endfunction
+
+    function automatic int raised(input int windows);
+        int total = 0;
+        for (int number = 1; number <= windows; number++) begin
+            total += run_step(number);
+            if (total > 255) total = 255;
+        end
+        return total;
+    endfunction
+
+    // Tell whether a move in a direction grows the step
+    function automatic bit grows(input bit up, input bit from_rising, input bit from_halving,
+                                 input bit from_streak);
+        return up == from_rising && from_streak && !from_halving;
+    endfunction
+
+    // Find the shift of the next move in a direction
+    function automatic int next_shift(input bit up, input int from_shift, input bit from_rising,
+                                      input bit from_halving, input bit from_streak);
+        if (grows(up, from_rising, from_halving, from_streak))
+            return from_shift < MAX_SHIFT ? from_shift + 1 : from_shift;
+        return from_shift > 0 ? from_shift - 1 : 0;
+    endfunction
+
+    function automatic int next_step(input bit up);
+        return 1 << next_shift(up, shift, rising, halving, streak);
+    endfunction
+
+    // Apply one move to a code and its step state
+    // The streak takes the halving flag from before the move, so a halving move starts no run.
+    task automatic advance(input bit up, inout int at, inout int at_shift, inout bit at_rising,
+                           inout bit at_halving, inout bit at_streak);
+        bit same = up == at_rising;
+        at_shift = next_shift(up, at_shift, at_rising, at_halving, at_streak);
+        at_streak = same && !at_halving;
+        at_halving = (at_halving || !same) && at_shift != 0;
+        at_rising = up;
+        at = up ? at + (1 << at_shift) : at - (1 << at_shift);
+        if (at > 255) at = 255;
+        if (at < 0) at = 0;
+    endtask
+
     // Apply the flags of one window that steps to the expected state
+    // HIGH at 255 and a decay at 0 can't move the code, so they leave the step and the idle count alone.
     task automatic expect_window(input int window_level);
-        int earlier = code;
-        if (window_level >= 2) begin
-            code = (code + (1 << boost) > 255) ? 255 : code + (1 << boost);
-            if (boost < ATTACK_BOOSTS - 1) boost++;
-            missed = 0;
+        bit decay = 1'b0;
+        last_code = code;
+        if (window_level >= 1) begin
             quiet = 0;
-            fall = 0;
         end else begin
-            missed++;
-            if (missed == ATTACK_RESTART_WINDOWS) begin
-                boost = 0;
-                missed = 0;
-            end
-            if (window_level == 1) begin
+            quiet++;
+            if (quiet == DECAY_WINDOWS) begin
+                decay = 1'b1;
                 quiet = 0;
-                fall = 0;
-            end else begin
-                quiet++;
-                if (quiet == DECAY_WINDOWS) begin
-                    code = (code < 1 << fall) ? 0 : code - (1 << fall);
-                    if (fall < DECAY_BOOSTS - 1) fall++;
-                    quiet = 0;
-                end
             end
         end
-        moved = (code > earlier) ? code - earlier : earlier - code;
+        grew = 1'b0;
+        if ((window_level >= 2 || decay) && code != (window_level >= 2 ? 255 : 0)) begin
+            grew = grows(window_level >= 2, rising, halving, streak);
+            advance(window_level >= 2, code, shift, rising, halving, streak);
+            idle = 0;
+        end else if (window_level == 1) begin
+            if (idle == IDLE_WINDOWS - 1) begin
+                shift = 0;
+                halving = 1'b0;
+                streak = 1'b0;
+            end else begin
+                idle++;
+            end
+        end
+        moved = (code > last_code) ? code - last_code : last_code - code;
+    endtask
+
+    // Check the last move against its nominal step, cut short at 0 or 255
+    task automatic expect_move(input int nominal, input string name);
+        int room = rising ? 255 - last_code : last_code;
+        expect_step(nominal < room ? nominal : room, name);
     endtask
 
     task automatic expect_held;
@@ -261,8 +327,9 @@ module agc_ctrl_tb #(
     endtask
 
     // Check the expected code just after the edge that steps it, in phase 1
+    // Only a growing step pulses, because the halving search lands near the target.
     task automatic expect_code(input string name);
-        expect_outputs(code, 1'b0, 1'b1, FAST || moved >= SETTLE_MIN_STEP, name);
+        expect_outputs(code, CLEAR_CYCLES > 1, 1'b1, FAST || grew && moved >= SETTLE_MIN_STEP, name);
     endtask
 
     // Check the last step of a directed case against its own count of codes
@@ -279,10 +346,13 @@ module agc_ctrl_tb #(
                          input bit count_fast = 1'b1);
         AGC = mode;
         code = 0;
-        boost = 0;
-        missed = 0;
+        shift = 0;
+        rising = 1'b0;
+        halving = 1'b0;
+        streak = 1'b0;
+        grew = 1'b0;
         quiet = 0;
-        fall = 0;
+        idle = 0;
         moved = 0;
         pulsed = 1'b0;
         at_phase(phase);
@@ -300,7 +370,21 @@ module agc_ctrl_tb #(
         FAST = 1'b0;
         @(posedge CLK);
         #SAMPLE_DELAY;
-        expect_outputs(0, !mode, mode, 1'b0, $sformatf("%s, first edge after READY", name));
+        expect_outputs(0, !mode || CLEAR_CYCLES > 1, mode, 1'b0,
+                       $sformatf("%s, first edge after READY", name));
+    endtask
+
+    // Check the step state that EN clears, in the RTL alone
+    // The ports can't show the idle count, the halving flag or the streak after reset, because the
+    // code is at 0 and the last direction down, so the first move is one code up either way. The
+    // netlist's register names depend on synthesis, so it is left to the unknown checks there.
+    task automatic expect_search_reset(input string name);
+`ifndef NETLIST
+        check(dut.shift === '0 && dut.rising === 1'b0 && dut.halving === 1'b0 && dut.streak === 1'b0
+              && dut.idle === '0,
+              $sformatf("%s: shift=%0d rising=%b halving=%b streak=%b idle=%0d with EN low", name, dut.shift,
+                        dut.rising, dut.halving, dut.streak, dut.idle));
+`endif
     endtask
 
     // Drop EN at a phase and check the reset at once, then raise FAST as wake_seq would
@@ -311,6 +395,7 @@ module agc_ctrl_tb #(
         READY = 1'b0;
         #SAMPLE_DELAY;
         expect_outputs(0, 1'b1, 1'b0, FAST, $sformatf("%s, EN fall at %0.1f ns", name, phase));
+        expect_search_reset($sformatf("%s, EN fall", name));
         FAST = 1'b1;
         #SAMPLE_DELAY;
         expect_outputs(0, 1'b1, 1'b0, 1'b1, $sformatf("%s, FAST high in power-down", name));
@@ -327,17 +412,17 @@ module agc_ctrl_tb #(
         @(posedge CLK);
         #SAMPLE_DELAY;
         if (step < WINDOW) begin
-            check(GAIN === earlier && CLEAR === (step == WINDOW - 1)
+            check(GAIN === earlier && CLEAR === ((step + 1) % WINDOW < CLEAR_CYCLES)
                   && SETTLE === (FAST || pulsed && step < SETTLE_CYCLES),
                   $sformatf("edge into phase %0d: GAIN=%0d CLEAR=%b SETTLE=%b, expected %0d %b %b",
-                            (step + 1) % WINDOW, GAIN, CLEAR, SETTLE, earlier, step == WINDOW - 1,
-                            FAST || pulsed && step < SETTLE_CYCLES));
+                            (step + 1) % WINDOW, GAIN, CLEAR, SETTLE, earlier,
+                            (step + 1) % WINDOW < CLEAR_CYCLES, FAST || pulsed && step < SETTLE_CYCLES));
         end else begin
             change = (GAIN > earlier) ? GAIN - earlier : earlier - GAIN;
-            pulsed = change >= SETTLE_MIN_STEP;
-            check(CLEAR === 1'b0 && SETTLE === (FAST || pulsed),
-                  $sformatf("code edge from %0d to %0d: CLEAR=%b SETTLE=%b, expected 0 %b",
-                            earlier, GAIN, CLEAR, SETTLE, FAST || pulsed));
+            pulsed = change >= SETTLE_MIN_STEP && grows(GAIN > earlier, rising, halving, streak);
+            check(CLEAR === (CLEAR_CYCLES > 1) && SETTLE === (FAST || pulsed),
+                  $sformatf("code edge from %0d to %0d: CLEAR=%b SETTLE=%b, expected %b %b",
+                            earlier, GAIN, CLEAR, SETTLE, CLEAR_CYCLES > 1, FAST || pulsed));
         end
     endtask
 
@@ -382,6 +467,17 @@ module agc_ctrl_tb #(
         end
     endtask
 
+    // Take the expected state from the model where the windows are too random to follow
+    task automatic follow_model;
+        code = model.code;
+        shift = model.shift;
+        rising = model.rising;
+        halving = model.halving;
+        streak = model.streak;
+        quiet = model.quiet_windows;
+        idle = model.idle_windows;
+    endtask
+
     // Run windows at one level and check the code after each
     task automatic run(input int window_level, input int count, input string name);
         for (int number = 1; number <= count; number++) begin
@@ -391,50 +487,107 @@ module agc_ctrl_tb #(
         end
     endtask
 
-    // Reach a code from below, restarting the attack step where the next one would pass it
-    task automatic climb_to(input int target, input string name);
-        for (int number = 0; number < PLAN_LIMIT && code < target; number++)
-            run((1 << boost <= target - code) ? 2 : 1, 1, name);
+    // Reach a code, with LOW windows wherever the next step would pass it
+    // The LOW windows end the search, so the step falls to one code and the run can't pass the target.
+    task automatic move_to(input int target, input string name);
+        bit up;
+        for (int number = 0; number < PLAN_LIMIT && code != target; number++) begin
+            up = code < target;
+            if (next_step(up) > (up ? target - code : code - target))
+                run(1, 1, name);
+            else
+                run(up ? 2 : 0, 1, name);
+        end
         check(code == target, $sformatf("%s: code %0d, not %0d", name, code, target));
     endtask
 
-    // Reach a code from above, restarting the decay step where the next one would pass it
-    task automatic decay_to(input int target, input string name);
-        for (int number = 0; number < PLAN_LIMIT && code > target; number++)
-            run((1 << fall <= code - target) ? 0 : 1, 1, name);
-        check(code == target, $sformatf("%s: code %0d, not %0d", name, code, target));
+    // Find the room left where a run of moves after the end of the search is first cut short
+    // The end leaves the direction of the last move, so a run that keeps it grows one move sooner.
+    task automatic plan_run(input int from, input bit up, input bit from_rising, output int room,
+                            output int cut);
+        int at = from;
+        int at_shift = 0;
+        bit at_rising = from_rising;
+        bit at_halving = 1'b0;
+        bit at_streak = 1'b0;
+        int step = 1;
+        for (int number = 0; number < PLAN_LIMIT && step <= (up ? 255 - at : at); number++) begin
+            advance(up, at, at_shift, at_rising, at_halving, at_streak);
+            step = 1 << next_shift(up, at_shift, at_rising, at_halving, at_streak);
+        end
+        room = up ? 255 - at : at;
+        cut = step;
+    endtask
+
+    // Run to a rail until a step is cut short with a given room and size, and check that step
+    // The run starts from the nearest code that suits, with the search ended there. Its steps are
+    // 1, 2, 4 codes and so on if it keeps the direction of the move that reached the start, and
+    // 1, 1, 2, 4 codes if it reverses it.
+    task automatic cut_at_rail(input bit up, input int least_room, input int most_room, input int least_cut,
+                               input string name);
+        int start_code = -1;
+        int room;
+        int cut;
+
+        // Pick the nearest start code that suits, reached by moves towards it
+        for (int candidate = 0; candidate <= 255; candidate++) begin
+            plan_run(candidate, up, candidate == code ? rising : candidate > code, room, cut);
+            if (room >= least_room && room <= most_room && cut >= least_cut
+                && (start_code < 0 || (candidate - code) ** 2 < (start_code - code) ** 2))
+                start_code = candidate;
+        end
+        check(start_code >= 0,
+              $sformatf("%s: no start code leaves %0d to %0d codes for a step of %0d or more",
+                        name, least_room, most_room, least_cut));
+        if (start_code < 0) return;
+        move_to(start_code, $sformatf("%s, start at %0d", name, start_code));
+        run(1, IDLE_WINDOWS, $sformatf("%s, search ended at %0d", name, start_code));
+
+        // Run in whole steps, then take the step that the rail cuts short
+        plan_run(code, up, rising, room, cut);
+        for (int number = 0; number < PLAN_LIMIT && next_step(up) <= (up ? 255 - code : code); number++)
+            run(up ? 2 : 0, up ? 1 : DECAY_WINDOWS, $sformatf("%s, whole steps", name));
+        run(up ? 2 : 0, up ? 1 : DECAY_WINDOWS, name);
+        expect_step(room, $sformatf("%s, %0d codes of a %0d-code step", name, room, cut));
+        check(code == (up ? 255 : 0) && SETTLE === (room >= SETTLE_MIN_STEP),
+              $sformatf("%s: GAIN=%0d SETTLE=%b after a step cut to %0d codes", name, GAIN, SETTLE, room));
     endtask
 
     initial begin
         realtime phase;
-        int top_windows;
-        int top_step;
+        int step;
+        bit last_up;
+        int falls;
+        realtime last_large;
         int choice;
         int window_level;
         int run_left;
+        bit tracking;
+        int target;
+        int band;
         int lowest;
         int highest;
         int held;
         int top_steps;
-        int decays;
+        int halvings;
+        int ends;
+        int rails;
         int pulses;
-        int expected;
         int steps;
+        int windows;
         bit settle;
 
         $timeformat(-9, 2, " ns", 0);
 
         // Refuse to run without the controller's parameters
-        if (WINDOW < 3 || ATTACK_BOOSTS < 1 || ATTACK_RESTART_WINDOWS < 1 || DECAY_WINDOWS < 1
-            || DECAY_BOOSTS < 1 || SETTLE_CYCLES < 1 || SETTLE_MIN_STEP < 1) begin
-            $display("seq_bench: agc_ctrl parameters missing: WINDOW=%0d ATTACK_BOOSTS=%0d ATTACK_RESTART_WINDOWS=%0d DECAY_WINDOWS=%0d DECAY_BOOSTS=%0d SETTLE_CYCLES=%0d SETTLE_MIN_STEP=%0d",
-                     WINDOW, ATTACK_BOOSTS, ATTACK_RESTART_WINDOWS, DECAY_WINDOWS, DECAY_BOOSTS,
-                     SETTLE_CYCLES, SETTLE_MIN_STEP);
+        if (WINDOW < 3 || CLEAR_CYCLES < 1 || MAX_SHIFT < 1 || DECAY_WINDOWS < 1 || IDLE_WINDOWS < 1
+            || SETTLE_CYCLES < 1 || SETTLE_MIN_STEP < 1) begin
+            $display("seq_bench: agc_ctrl parameters missing: WINDOW=%0d CLEAR_CYCLES=%0d MAX_SHIFT=%0d DECAY_WINDOWS=%0d IDLE_WINDOWS=%0d SETTLE_CYCLES=%0d SETTLE_MIN_STEP=%0d",
+                     WINDOW, CLEAR_CYCLES, MAX_SHIFT, DECAY_WINDOWS, IDLE_WINDOWS, SETTLE_CYCLES, SETTLE_MIN_STEP);
             $finish;
         end
-        $display("seq_bench: agc_ctrl with WINDOW=%0d ATTACK_BOOSTS=%0d ATTACK_RESTART_WINDOWS=%0d DECAY_WINDOWS=%0d DECAY_BOOSTS=%0d SETTLE_CYCLES=%0d SETTLE_MIN_STEP=%0d",
-                 WINDOW, ATTACK_BOOSTS, ATTACK_RESTART_WINDOWS, DECAY_WINDOWS, DECAY_BOOSTS,
-                 SETTLE_CYCLES, SETTLE_MIN_STEP);
+        $display("seq_bench: agc_ctrl with WINDOW=%0d CLEAR_CYCLES=%0d MAX_SHIFT=%0d DECAY_WINDOWS=%0d IDLE_WINDOWS=%0d SETTLE_CYCLES=%0d SETTLE_MIN_STEP=%0d",
+                 WINDOW, CLEAR_CYCLES, MAX_SHIFT, DECAY_WINDOWS, IDLE_WINDOWS, SETTLE_CYCLES, SETTLE_MIN_STEP);
 
         // Start with EN high and every register unknown
         repeat (4) @(posedge CLK);
@@ -449,6 +602,7 @@ module agc_ctrl_tb #(
         cases++;
         #SAMPLE_DELAY;
         expect_outputs(0, 1'b1, 1'b0, 1'b0, "reset: after the first EN fall, FAST low");
+        expect_search_reset("reset: after the first EN fall");
 
         // Follow FAST in power-down
         for (int toggle = 1; toggle <= 3; toggle++) begin
@@ -491,10 +645,13 @@ module agc_ctrl_tb #(
         end
         report_group("VCTRL mode");
 
-        // Hold the code at 0 until READY, then check CLEAR, the attack and the pulse on each edge
+        // Hold the code at 0 until READY, then check CLEAR, the growing step and the pulse on each edge
         // Edge n after READY opens phase n of the window, counted modulo WINDOW, and the code steps
-        // on the edge after each window. FAST is low through the count in every other case, so that
+        // on the edge after each window. The run goes on to the first step of SETTLE_MIN_STEP codes,
+        // which brings the first pulse. FAST is low through the count in every other case, so that
         // a pulse before READY would show.
+        windows = 3;
+        while (windows < MAX_SHIFT + 2 && run_step(windows) < SETTLE_MIN_STEP) windows++;
         for (int index = 0; index < EN_PHASES; index++) begin
             phase = phase_of(index);
             cases++;
@@ -504,13 +661,13 @@ module agc_ctrl_tb #(
             start(1'b1, phase, $sformatf("loop mode, EN rise at %0.1f ns", phase), index % 2);
             stuck = 1'b0;
             level = 2;
-            for (int edge_number = 2; edge_number <= 3 * WINDOW + 1; edge_number++) begin
+            for (int edge_number = 2; edge_number <= windows * WINDOW + 1; edge_number++) begin
                 steps = (edge_number - 1) / WINDOW;
-                settle = steps >= 1 && (edge_number - 1) % WINDOW < SETTLE_CYCLES
-                         && raised(0, steps, 0) - raised(0, steps - 1, 0) >= SETTLE_MIN_STEP;
+                settle = steps >= 3 && (edge_number - 1) % WINDOW < SETTLE_CYCLES
+                         && raised(steps) - raised(steps - 1) >= SETTLE_MIN_STEP;
                 @(posedge CLK);
                 #SAMPLE_DELAY;
-                expect_outputs(raised(0, steps, 0), edge_number % WINDOW == 0, 1'b1, settle,
+                expect_outputs(raised(steps), edge_number % WINDOW < CLEAR_CYCLES, 1'b1, settle,
                                $sformatf("loop mode, EN rise at %0.1f ns, edge %0d after READY",
                                          phase, edge_number));
             end
@@ -519,40 +676,64 @@ module agc_ctrl_tb #(
         end
         report_group("READY and CLEAR");
 
-        // Hold the code at 0 through quiet windows, then attack to the top and stay there
+        // Step 1, 1, 2, 4 codes and so on from reset up to the cap, and pulse only on large steps
         cases++;
-        start(1'b1, 40.0, "attack");
-        run(0, 2 * DECAY_WINDOWS, "attack, decay at 0");
-        for (top_windows = 1; top_windows < 255 && raised(0, top_windows, 0) < 255; top_windows++);
-        run(2, top_windows + 2, "attack");
-        expect_step(0, "attack, at 255");
-        report_group("attack");
+        start(1'b1, 40.0, "growth");
+        for (int number = 1; number <= MAX_SHIFT + 3; number++) begin
+            run(2, 1, "growth");
+            expect_move(run_step(number), $sformatf("growth, HIGH window %0d", number));
+        end
 
-        // Decay from the top in growing steps
+        // Stay at 255 at the capped step
+        for (int number = 0; number < PLAN_LIMIT && code < 255; number++) run(2, 1, "growth to 255");
+        run(2, 1, "growth at 255");
+        expect_step(0, "growth, HIGH at 255");
+        report_group("growth");
+
+        // Halve the step on the reversal and on every decay after it without a pulse, then grow it again
+        // The decay that halves the step to one code starts no run, so the next decay is one code too.
         cases++;
-        run(0, DECAY_WINDOWS * (DECAY_BOOSTS + 1), "decay from the top");
-        expected = 255 - ((1 << DECAY_BOOSTS) - 1) - (1 << (DECAY_BOOSTS - 1));
-        check(GAIN === expected[7:0], $sformatf("decay from the top: GAIN=%0d, expected %0d", GAIN, expected));
-        expect_step(1 << (DECAY_BOOSTS - 1), "decay from the top, largest step");
+        if (DECAY_WINDOWS > 1) begin
+            run(0, DECAY_WINDOWS - 1, "reversal, quiet windows");
+            expect_step(0, "reversal, quiet windows before the decay");
+        end
+        run(0, 1, "reversal");
+        expect_move(1 << (MAX_SHIFT - 1), "reversal, first decay");
+        check(SETTLE === 1'b0, $sformatf("reversal: the halving step of %0d codes pulsed", moved));
+        for (int power = MAX_SHIFT - 2; power >= 0; power--) begin
+            run(0, DECAY_WINDOWS, "reversal, halving");
+            expect_move(1 << power, $sformatf("reversal, halved step %0d", 1 << power));
+        end
+        for (int power = 0; power <= 2; power++) begin
+            run(0, DECAY_WINDOWS, "regrowth");
+            expect_move(step_of(power), $sformatf("regrowth, decay %0d after the search", power + 1));
+        end
+        report_group("reversal");
 
-        // Restart the quiet count and the decay step on LOW, then on HIGH
-        run(1, 1, "LOW after the decay");
+        // Restart the quiet count on LOW and on HIGH, and grow the decay step from one code
+        cases++;
+        run(1, IDLE_WINDOWS, "quiet count, LOW ending the search");
         if (DECAY_WINDOWS > 1) begin
             run(0, DECAY_WINDOWS - 1, "quiet count restarted by LOW");
             expect_step(0, "quiet count restarted by LOW");
+            run(1, 1, "quiet count, second LOW");
+            run(0, DECAY_WINDOWS - 1, "quiet count restarted by LOW again");
+            expect_step(0, "quiet count restarted by LOW again");
         end
         run(0, 1, "decay after LOW");
-        expect_step(1, "decay after LOW");
-        run(0, DECAY_WINDOWS, "second decay after LOW");
-        expect_step(DECAY_BOOSTS > 1 ? 2 : 1, "second decay after LOW");
+        expect_step(1, "decay after LOW, the search ended");
         run(2, 1, "HIGH after the decay");
-        expect_step(1, "HIGH after the decay");
+        expect_step(1, "HIGH after the decay, a reversal from one code");
         if (DECAY_WINDOWS > 1) begin
             run(0, DECAY_WINDOWS - 1, "quiet count restarted by HIGH");
             expect_step(0, "quiet count restarted by HIGH");
         end
         run(0, 1, "decay after HIGH");
-        expect_step(1, "decay after HIGH");
+        expect_step(1, "decay after HIGH, a reversal from one code");
+        for (int number = 1; number <= MAX_SHIFT + 2; number++) begin
+            run(0, DECAY_WINDOWS, "decay growth");
+            expect_move(run_step(number + 1), $sformatf("decay growth, decay %0d", number));
+        end
 
         // Never decay on quiet windows between LOW windows
         for (int number = 0; number < 3 && DECAY_WINDOWS > 1; number++) begin
@@ -560,52 +741,221 @@ module agc_ctrl_tb #(
             run(0, DECAY_WINDOWS - 1, "quiet windows between LOW windows");
             expect_step(0, "quiet windows between LOW windows");
         end
-        report_group("decay steps");
+        report_group("decay");
 
-        // Decay to 0 and stay there
+        // Halve the step on moves in both directions after a reversal, until one code
         cases++;
-        decay_to(0, "decay to 0");
-        run(0, DECAY_WINDOWS, "decay at 0");
-        expect_step(0, "decay at 0");
+        stop(37.0, "alternating search");
+        start(1'b1, 63.0, "alternating search");
+        run(2, MAX_SHIFT + 2, "alternating search, growth");
+        expect_move(1 << MAX_SHIFT, "alternating search, top step");
+        for (int power = MAX_SHIFT - 1; power >= 0; power--) begin
+            if ((MAX_SHIFT - power) % 2 == 1) run(0, DECAY_WINDOWS, "alternating search, decay");
+            else                              run(2, 1, "alternating search, HIGH");
+            expect_move(1 << power, $sformatf("alternating search, halved step %0d", 1 << power));
+        end
 
-        // Cut a decay step short at 0, and pulse by the codes it moves
+        // Grow again once the search is back at one code, after one more move of one code
+        last_up = rising;
+        for (int power = 0; power <= 2; power++) begin
+            run(last_up ? 2 : 0, last_up ? 1 : DECAY_WINDOWS, "alternating search, regrowth");
+            expect_move(step_of(power), $sformatf("alternating search, regrowth %0d", power + 1));
+        end
+        report_group("alternating search");
+
+        // Start no run on the halving move that reaches one code, in either direction
+        // That move and the next one go the same way, yet the next one is one code too. It starts the
+        // run, so the move after it grows.
         cases++;
-        climb_to(5, "climb to 5");
-        run(1, 1, "LOW at 5");
-        run(0, 3 * DECAY_WINDOWS, "decay from 5");
-        expect_step(DECAY_BOOSTS > 1 ? 2 : 1, "decay cut short at 0");
-        climb_to(2, "climb to 2");
-        run(1, 1, "LOW at 2");
-        run(0, 2 * DECAY_WINDOWS, "decay from 2");
-        expect_step(1, "decay of two codes cut short at 0");
+        stop(46.0, "halving move");
+        start(1'b1, 58.0, "halving move");
+        for (int number = 1; number <= 5; number++) begin
+            run(2, 1, "halving move, HIGH growth");
+            expect_move(run_step(number), $sformatf("halving move, HIGH %0d", number));
+        end
+        for (int power = 2; power >= 0; power--) begin
+            run(0, DECAY_WINDOWS, "halving move, decay search");
+            expect_move(step_of(power), $sformatf("halving move, decay halved to %0d codes", step_of(power)));
+        end
+        for (int power = 0; power <= 2; power++) begin
+            run(0, DECAY_WINDOWS, "halving move, decays after it");
+            expect_move(step_of(power), $sformatf("halving move, decay %0d after it", power + 1));
+        end
+        for (int power = 1; power >= 0; power--) begin
+            run(2, 1, "halving move, HIGH search");
+            expect_move(step_of(power), $sformatf("halving move, HIGH halved to %0d codes", step_of(power)));
+        end
+        for (int power = 0; power <= 2; power++) begin
+            run(2, 1, "halving move, HIGH after it");
+            expect_move(step_of(power), $sformatf("halving move, HIGH %0d after it", power + 1));
+        end
+        report_group("halving move");
+
+        // Keep the search over fewer than IDLE_WINDOWS windows inside the thresholds
+        cases++;
+        stop(81.0, "idle count");
+        start(1'b1, 14.0, "idle count");
+        run(2, MAX_SHIFT + 2, "idle count, growth");
+        run(1, IDLE_WINDOWS - 1, "idle count, LOW short of the end");
+        run(0, DECAY_WINDOWS, "idle count, reversal");
+        expect_move(step_of(MAX_SHIFT - 1), "idle count, reversal after LOW short of the end");
+
+        // End it on IDLE_WINDOWS of them, then take one code in either direction and grow again
+        // The end keeps the last direction, so decays after a decay grow from the second move, and HIGH
+        // windows after it from the third.
+        run(1, IDLE_WINDOWS, "idle count, search ended in a halving");
+        for (int power = 0; power <= 2; power++) begin
+            run(0, DECAY_WINDOWS, "idle count, decay after the end");
+            expect_move(step_of(power), $sformatf("idle count, decay %0d after the end", power + 1));
+        end
+        run(1, IDLE_WINDOWS, "idle count, search ended before a reversal");
+        for (int number = 1; number <= 4; number++) begin
+            run(2, 1, "idle count, HIGH after the end");
+            expect_move(run_step(number), $sformatf("idle count, HIGH %0d after the end", number));
+        end
+
+        // Keep the count over quiet windows short of a decay
+        if (DECAY_WINDOWS > 1) begin
+            run(1, IDLE_WINDOWS - 1, "idle count, LOW before quiet windows");
+            run(0, DECAY_WINDOWS - 1, "idle count, quiet windows");
+            run(1, 1, "idle count, LOW after quiet windows");
+            run(2, 1, "idle count, HIGH after quiet windows");
+            expect_move(1, "idle count, HIGH after quiet windows between LOW windows");
+            run(2, 2, "idle count, growth after quiet windows");
+        end
+
+        // Restart the count on every move
+        for (int number = 0; number < 2; number++) begin
+            run(1, IDLE_WINDOWS - 1, "idle count, LOW before a move");
+            run(2, 1, "idle count, HIGH after LOW");
+            expect_move(step_of(3 + number),
+                        $sformatf("idle count, HIGH %0d with LOW short of the end before it", number + 1));
+        end
+
+        // Leave the count alone in windows frozen by HOLD
+        // HOLD raised in phase 1 freezes that window, and dropped there frees it. Dropped in the
+        // last phase, it frees the window after.
+        run(1, IDLE_WINDOWS - 1, "idle count, LOW before HIGH under HOLD");
+        window(2, 1, 30.0, 1'b1);
+        expect_held();
+        expect_code("idle count, HIGH under HOLD");
+        window(1, 1, 64.5, 1'b0);
+        expect_window(1);
+        expect_code("idle count, LOW as HOLD falls");
+        run(0, DECAY_WINDOWS, "idle count, decay after HIGH under HOLD");
+        expect_move(1, "idle count, decay after HIGH under HOLD, the search ended");
+        run(0, 3 * DECAY_WINDOWS, "idle count, decay growth");
+        window(1, 1, 30.0, 1'b1);
+        expect_held();
+        expect_code("idle count, LOW under HOLD");
+        window(1, WINDOW - 1, 17.7, 1'b0);
+        expect_held();
+        expect_code("idle count, LOW as HOLD falls a window late");
+        run(1, IDLE_WINDOWS - 1, "idle count, LOW after HOLD");
+        run(0, DECAY_WINDOWS, "idle count, decay after LOW under HOLD");
+        expect_move(step_of(3), "idle count, decay after LOW under HOLD, the search kept");
+
+        // Clear the count in power-down
+        run(1, IDLE_WINDOWS - 1, "idle count, LOW before EN falls");
+        stop(23.0, "idle count, LOW short of the end");
+        report_group("idle count");
+
+        // Leave the step alone on decays at 0 from reset, so the first two HIGH windows move one code
+        cases++;
+        start(1'b1, 35.0, "decays at 0 from reset");
+        run(0, (MAX_SHIFT + 2) * DECAY_WINDOWS, "decays at 0 from reset");
+        expect_step(0, "decays at 0 from reset");
+        for (int number = 1; number <= 3; number++) begin
+            run(2, 1, "HIGH after decays at 0 from reset");
+            expect_move(run_step(number), $sformatf("HIGH %0d after decays at 0 from reset", number));
+        end
+
+        // Cut decays short at 0, and pulse by the codes they really move
+        if (1 << MAX_SHIFT > SETTLE_MIN_STEP)
+            cut_at_rail(1'b0, SETTLE_MIN_STEP, 255, 0, "decay cut at 0 with a pulse");
+        if (SETTLE_MIN_STEP > 1 && 1 << MAX_SHIFT >= SETTLE_MIN_STEP)
+            cut_at_rail(1'b0, 1, SETTLE_MIN_STEP - 1, SETTLE_MIN_STEP, "decay cut at 0 without a pulse");
+        move_to(0, "decay to 0");
+
+        // Keep the idle count over a decay at 0
+        // The case needs a last step of 4 codes or more, so that a search kept by mistake would
+        // reverse with a step of more than one code.
+        check(shift >= 2, $sformatf("decay to 0: the last step was %0d codes, too few for the idle count",
+                                    1 << shift));
+        run(1, IDLE_WINDOWS - 1, "LOW at 0");
+        run(0, DECAY_WINDOWS, "decay at 0 between LOW windows");
+        expect_step(0, "decay at 0 between LOW windows");
+        run(1, 1, "LOW at 0 after a decay");
+        run(2, 1, "HIGH from 0 after the end");
+        expect_move(1, "HIGH from 0 after the end of the search");
+
+        // Keep the step over decays at 0 after a search
+        run(0, DECAY_WINDOWS, "decay back to 0");
+        expect_move(1, "decay back to 0");
+        run(0, (MAX_SHIFT + 2) * DECAY_WINDOWS, "decays at 0");
+        expect_step(0, "decays at 0");
+        for (int number = 1; number <= 3; number++) begin
+            run(2, 1, "HIGH after decays at 0");
+            expect_move(run_step(number), $sformatf("HIGH %0d after decays at 0", number));
+        end
         report_group("decay to 0");
 
-        // Cut an attack step short at 255, and pulse by the codes it moves
-        // Start the run at the code from which windows of the top step meet 250 exactly.
+        // Cut HIGH steps short at 255, and pulse by the codes they really move
         cases++;
-        top_step = 1 << (ATTACK_BOOSTS - 1);
-        for (top_windows = ATTACK_BOOSTS; raised(0, top_windows + 1, 0) <= 250; top_windows++);
-        climb_to(250 - raised(0, top_windows, 0), "climb before the run to 250");
-        run(1, ATTACK_RESTART_WINDOWS, "restart before the run to 250");
-        run(2, top_windows, "run to 250");
-        check(GAIN === 8'd250 && boost == ATTACK_BOOSTS - 1,
-              $sformatf("run to 250: GAIN=%0d with attack step %0d", GAIN, 1 << boost));
-        run(2, 1, "saturation from 250");
-        expect_step(top_step > 5 ? 5 : top_step, "attack cut short at 255");
-        for (int number = 0; number < 5 && code < 255; number++) run(2, 1, "attack to 255");
-        run(2, 1, "saturation at 255");
-        expect_step(0, "attack at 255");
-        decay_to(253, "decay to 253");
-        run(2, 1, "attack from 253");
-        expect_step(1, "attack from 253");
-        run(2, 1, "attack from 254");
-        expect_step(1, "attack of two codes cut short at 255");
+        if (1 << MAX_SHIFT > SETTLE_MIN_STEP)
+            cut_at_rail(1'b1, SETTLE_MIN_STEP, 255, 0, "HIGH cut at 255 with a pulse");
+        if (SETTLE_MIN_STEP > 1 && 1 << MAX_SHIFT >= SETTLE_MIN_STEP)
+            cut_at_rail(1'b1, 1, SETTLE_MIN_STEP - 1, SETTLE_MIN_STEP, "HIGH cut at 255 without a pulse");
+        move_to(255, "HIGH to 255");
+
+        // Keep the idle count over HIGH at 255
+        check(shift >= 2, $sformatf("HIGH to 255: the last step was %0d codes, too few for the idle count",
+                                    1 << shift));
+        run(1, IDLE_WINDOWS - 1, "LOW at 255");
+        run(2, 2, "HIGH at 255 between LOW windows");
+        expect_step(0, "HIGH at 255 between LOW windows");
+        run(1, 1, "LOW at 255 after HIGH");
+        run(0, DECAY_WINDOWS, "decay from 255 after the end");
+        expect_move(1, "decay from 255 after the end of the search");
+
+        // Keep the step over HIGH at 255, so the first two decays after it move one code
+        run(2, 1, "HIGH back to 255");
+        expect_move(1, "HIGH back to 255");
+        run(2, MAX_SHIFT + 2, "HIGH at 255");
+        expect_step(0, "HIGH at 255");
+        for (int number = 1; number <= 3; number++) begin
+            run(0, DECAY_WINDOWS, "decay after HIGH at 255");
+            expect_move(run_step(number), $sformatf("decay %0d after HIGH at 255", number));
+        end
         report_group("saturation");
+
+        // Hold the pulse through a run of large steps, and release it SETTLE_CYCLES cycles after the last
+        cases++;
+        stop(52.0, "pulse run");
+        start(1'b1, 29.0, "pulse run");
+        for (int number = 0; number <= MAX_SHIFT && next_step(1'b1) < SETTLE_MIN_STEP; number++)
+            run(2, 1, "pulse run, small steps");
+        falls = settle_falls;
+        for (int number = 1; number <= 4; number++) begin
+            run(2, 1, "pulse run");
+            check(moved >= SETTLE_MIN_STEP && SETTLE === 1'b1,
+                  $sformatf("pulse run: step %0d of %0d codes, SETTLE=%b", number, moved, SETTLE));
+        end
+        last_large = last_rise;
+        check(settle_falls - falls == (SETTLE_CYCLES == WINDOW ? 0 : 3),
+              $sformatf("pulse run: SETTLE fell %0d times in four large steps", settle_falls - falls));
+        run(1, 1, "pulse run, release");
+        check(settle_falls - falls == (SETTLE_CYCLES == WINDOW ? 1 : 4)
+              && settle_fall_edge - last_large == SETTLE_CYCLES * PERIOD,
+              $sformatf("pulse run: SETTLE released %0.1f ns after the last large step, expected %0.1f ns",
+                        settle_fall_edge - last_large, SETTLE_CYCLES * PERIOD));
+        report_group("pulse run");
 
         // Freeze the code with HOLD raised and dropped at several phases
         cases++;
-        decay_to(40, "decay before HOLD");
-        run(2, 3, "attack before HOLD");
+        move_to(40, "move before HOLD");
+        run(1, IDLE_WINDOWS, "LOW before HOLD");
+        run(2, 3, "HIGH windows before HOLD");
         window(2, 0, 30.0, 1'b1);
         expect_window(2);
         expect_code("HOLD raised in phase 0, a window late");
@@ -636,7 +986,7 @@ module agc_ctrl_tb #(
         expect_code("HOLD dropped in the last phase, a window late");
         window(2);
         expect_window(2);
-        expect_code("attack after HOLD");
+        expect_code("HIGH after HOLD");
         window(2, WINDOW - 1, 40.0, 1'b1);
         expect_window(2);
         expect_code("HOLD raised in the last phase, a window late");
@@ -648,17 +998,42 @@ module agc_ctrl_tb #(
         expect_code("HOLD dropped in phase 0, a window late");
         window(2);
         expect_window(2);
-        expect_code("attack after HOLD dropped in phase 0");
+        expect_code("HIGH after HOLD dropped in phase 0");
         report_group("HOLD");
 
-        // Arm the flags from phase 1 to the window's last edge, and clear them in phase 0
+        // Keep the step across windows frozen by HOLD, and issue no pulse under HOLD
+        // HOLD raised in phase 0 freezes the next window, and dropped there frees the one after.
         cases++;
-        run(2, 1, "attack before single flags");
-        peak_window(2, 1, GUARD_AFTER);
+        run(1, IDLE_WINDOWS, "step across HOLD, LOW");
+        run(2, 2, "step across HOLD, HIGH windows before HOLD");
+        window(2, 0, 30.0, 1'b1);
+        expect_window(2);
+        expect_code("step across HOLD, HIGH window before HOLD");
+        step = 2 * moved < 1 << MAX_SHIFT ? 2 * moved : 1 << MAX_SHIFT;
+        window(2);
+        expect_held();
+        expect_code("step across HOLD, HIGH window under HOLD");
+        window(0);
+        window(1, 0, 30.0, 1'b0);
+        expect_held();
+        expect_code("step across HOLD, quiet and LOW windows under HOLD");
+        window(2);
+        expect_window(2);
+        expect_move(step, "step across HOLD, HIGH window after HOLD");
+        report_group("step across HOLD");
+
+        // Arm the flags from phase CLEAR_CYCLES to the window's last edge, and clear them before
+        cases++;
+        move_to(60, "move before single flags");
+        run(1, IDLE_WINDOWS, "LOW before single flags");
+        peak_window(2, CLEAR_CYCLES - 1, PERIOD - GUARD_BEFORE);
+        expect_window(0);
+        expect_code("HIGH set just before CLEAR falls");
+        peak_window(2, CLEAR_CYCLES, GUARD_AFTER);
         expect_window(2);
         expect_code("HIGH set just after CLEAR falls");
         peak_window(2, 1, 50.0);
-        expect_window(2);
+        expect_window(CLEAR_CYCLES > 1 ? 0 : 2);
         expect_code("HIGH set in phase 1");
         peak_window(2, WINDOW - 1, PERIOD - GUARD_BEFORE);
         expect_window(2);
@@ -672,9 +1047,9 @@ module agc_ctrl_tb #(
         peak_window(2, 0, PERIOD - GUARD_BEFORE);
         expect_window(0);
         expect_code("HIGH set just before the code's edge");
-        peak_window(1, 2, 50.0);
+        peak_window(1, WINDOW - 1, 50.0);
         expect_window(1);
-        expect_code("LOW set in phase 2");
+        expect_code("LOW set in the window's last phase");
         report_group("flags against CLEAR");
 
         // Keep the loop mode when AGC falls while EN is high
@@ -692,111 +1067,88 @@ module agc_ctrl_tb #(
         stop(12.0, "VCTRL mode after AGC fell");
         report_group("AGC while EN is high");
 
-        // Double the attack step in a run of HIGH windows, up to its top
-        cases++;
-        start(1'b1, 27.0, "boost");
-        top_step = 1 << (ATTACK_BOOSTS - 1);
-        run(2, ATTACK_BOOSTS + 1, "boost, HIGH windows in a row");
-        expected = (1 << ATTACK_BOOSTS) - 1 + top_step;
-        check(GAIN === expected[7:0], $sformatf("boost: GAIN=%0d, expected %0d", GAIN, expected));
-        expect_step(top_step, "boost, top step");
-
-        // Keep the step over fewer windows without HIGH than restart it, LOW or quiet alike
-        cases++;
-        for (int gap = 1; gap < ATTACK_RESTART_WINDOWS; gap++) begin
-            run(1, gap, "boost, LOW windows");
-            run(2, 1, "boost, HIGH after LOW windows");
-            expect_step(top_step, "boost, step kept over LOW windows");
-            run(0, gap, "boost, quiet windows");
-            run(2, 1, "boost, HIGH after quiet windows");
-            expect_step(top_step, "boost, step kept over quiet windows");
-        end
-
-        // Restart the step at one code after ATTACK_RESTART_WINDOWS windows without HIGH
-        run(1, 1, "boost, LOW window");
-        run(0, ATTACK_RESTART_WINDOWS - 1, "boost, quiet windows");
-        run(2, 1, "boost, HIGH after the restart");
-        expect_step(1, "boost, step restarted");
-        run(2, 1, "boost, second HIGH after the restart");
-        expect_step(ATTACK_BOOSTS > 1 ? 2 : 1, "boost, second step after the restart");
-        run(0, ATTACK_RESTART_WINDOWS, "boost, quiet windows before a restart");
-        run(2, 1, "boost, HIGH after quiet windows");
-        expect_step(1, "boost, step restarted by quiet windows");
-
-        // Keep the step across windows frozen by HOLD, and issue no pulse under HOLD
-        // HOLD raised in phase 0 freezes the next window, and dropped there frees the one after.
-        cases++;
-        run(2, 2, "boost, HIGH windows before HOLD");
-        window(2, 0, 30.0, 1'b1);
-        expect_window(2);
-        expect_code("boost, HIGH window before HOLD");
-        window(2);
-        expect_held();
-        expect_code("boost, HIGH window under HOLD");
-        window(0);
-        window(1, 0, 30.0, 1'b0);
-        expect_held();
-        expect_code("boost, quiet and LOW windows under HOLD");
-        window(2);
-        expect_window(2);
-        expect_step(1 << (ATTACK_BOOSTS - 1 < 4 ? ATTACK_BOOSTS - 1 : 4), "boost, HIGH window after HOLD");
-        report_group("boost");
-
         // Pass FAST through SETTLE around the pulse
         cases++;
+        start(1'b1, 27.0, "FAST");
+        for (int number = 0; number <= MAX_SHIFT && next_step(1'b1) < SETTLE_MIN_STEP; number++)
+            run(2, 1, "FAST, small steps");
         run(2, 1, "pulse before FAST");
-        window(1, -1, 0.0, 1'b0, 1, 30.0, 1'b1);
-        expect_window(1);
+        window(2, -1, 0.0, 1'b0, 1, 30.0, 1'b1);
+        expect_window(2);
         expect_code("FAST raised within the pulse");
-        run(2, 1, "pulse under FAST");
-        window(1, -1, 0.0, 1'b0, 1, 30.0, 1'b0);
-        expect_window(1);
+        window(2, -1, 0.0, 1'b0, 1, 30.0, 1'b0);
+        expect_window(2);
         expect_code("FAST dropped within the pulse");
-        if (ATTACK_RESTART_WINDOWS > 2) run(1, ATTACK_RESTART_WINDOWS - 2, "LOW windows before the restart");
+        run(1, IDLE_WINDOWS - 1, "FAST, LOW after the pulse");
         window(1, -1, 0.0, 1'b0, WINDOW - 1, 60.0, 1'b1);
         expect_window(1);
         expect_code("FAST raised after the pulse");
         window(2, -1, 0.0, 1'b0, 1, 20.0, 1'b0);
         expect_window(2);
-        expect_step(1, "FAST dropped before a single step");
-        stop(61.0, "pulse");
+        expect_step(1, "FAST dropped before a step of one code");
+        stop(61.0, "FAST");
         report_group("FAST and the pulse");
 
         // Run random runs of levels, HOLD and FAST against the model
+        // Half the runs follow a target code as the loop would, so the search and its end are
+        // reached often, and the other half hold one level.
         cases++;
         start(1'b1, 44.0, "random");
         window(2);
+        follow_model();
         lowest = 255;
         highest = 0;
         held = 0;
         top_steps = 0;
-        decays = 0;
+        halvings = 0;
+        ends = model.search_ends;
+        rails = 0;
         pulses = 0;
         run_left = 0;
         window_level = 0;
+        tracking = 1'b0;
+        target = 0;
+        band = 0;
         fast_noise = 1'b1;
         for (int number = 0; number < RANDOM_WINDOWS; number++) begin
             if (run_left == 0) begin
-                choice = $unsigned($random(seed)) % 10;
-                window_level = choice < 4 ? 2 : (choice < 7 ? 1 : 0);
-                run_left = 1 + $unsigned($random(seed)) % LONGEST_RUN;
+                tracking = $unsigned($random(seed)) % 2;
+                if (tracking) begin
+                    target = $unsigned($random(seed)) % 256;
+                    band = $unsigned($random(seed)) % WIDEST_BAND;
+                    run_left = 1 + $unsigned($random(seed)) % LONGEST_TRACK;
+                end else begin
+                    choice = $unsigned($random(seed)) % 10;
+                    window_level = choice < 4 ? 2 : (choice < 7 ? 1 : 0);
+                    run_left = 1 + $unsigned($random(seed)) % LONGEST_RUN;
+                end
             end
             run_left--;
+
+            // Set HIGH below the target and LOW within the band above it, and drop a peak now and then
+            if (tracking) begin
+                window_level = model_gain < target ? 2 : (model_gain <= target + band ? 1 : 0);
+                if (window_level > 0 && $unsigned($random(seed)) % 8 == 0) window_level--;
+            end
+
+            if (model_gain == 0 || model_gain == 255) rails++;
             if ($unsigned($random(seed)) % 6 == 0)
                 window(window_level, $unsigned($random(seed)) % WINDOW,
                        GUARD_AFTER + ($unsigned($random(seed)) % 880) / 10.0, !HOLD);
             else
                 window(window_level);
+            follow_model();
             if (model_gain < lowest) lowest = model_gain;
             if (model_gain > highest) highest = model_gain;
             if (HOLD) held++;
-            if (model.boost == ATTACK_BOOSTS - 1) top_steps++;
-            if (model.fall > 1) decays++;
+            if (model.shift == MAX_SHIFT) top_steps++;
+            if (model.halving && model.shift != 0) halvings++;
             if (pulsed) pulses++;
         end
         fast_noise = 1'b0;
-        $display("seq_bench: random levels: codes %0d to %0d, HOLD high in %0d of %0d windows, top attack step in %0d, grown decay step in %0d, pulses %0d",
-                 lowest, highest, held, RANDOM_WINDOWS, top_steps, decays, pulses);
+        ends = model.search_ends - ends;
+        $display("seq_bench: random levels: codes %0d to %0d, HOLD high in %0d of %0d windows, top step in %0d, halving in %0d, search ends %0d, at 0 or 255 in %0d, pulses %0d",
+                 lowest, highest, held, RANDOM_WINDOWS, top_steps, halvings, ends, rails, pulses);
         stop(88.0, "random");
         report_group("random levels");
 

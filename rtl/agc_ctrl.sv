@@ -16,22 +16,29 @@ module agc_ctrl (
 );
 
     localparam int WINDOW = 4;
-    localparam int ATTACK_BOOSTS = 4;
-    localparam int ATTACK_RESTART_WINDOWS = 2;
-    localparam int DECAY_WINDOWS = 2;
-    localparam int DECAY_BOOSTS = 4;
-    localparam int SETTLE_CYCLES = 2;
-    localparam int SETTLE_MIN_STEP = 4;
+    localparam int CLEAR_CYCLES = 2;
+    localparam int MAX_SHIFT = 5;
+    localparam int DECAY_WINDOWS = 3;
+    localparam int IDLE_WINDOWS = 2;
+    localparam int SETTLE_CYCLES = 4;
+    localparam int SETTLE_MIN_STEP = 8;
 
     localparam int RING_BITS = WINDOW / 2;
-    localparam int MISSED_BITS = ATTACK_RESTART_WINDOWS > 2 ? $clog2(ATTACK_RESTART_WINDOWS) : 1;
     localparam int QUIET_BITS = DECAY_WINDOWS > 2 ? $clog2(DECAY_WINDOWS) : 1;
-    localparam int BOOST_BITS = ATTACK_BOOSTS > 2 ? $clog2(ATTACK_BOOSTS) : 1;
-    localparam int FALL_BITS = DECAY_BOOSTS > 2 ? $clog2(DECAY_BOOSTS) : 1;
+    localparam int SHIFT_BITS = $clog2(MAX_SHIFT + 1);
+    localparam int IDLE_BITS = IDLE_WINDOWS > 2 ? $clog2(IDLE_WINDOWS) : 1;
 
     // Refuse a window the phase count can't hold
     if (WINDOW < 4 || WINDOW % 2 != 0) begin : window_check
         $error("agc_ctrl: WINDOW = %0d, but the phase count needs an even window of 4 or more", WINDOW);
+    end
+    if (CLEAR_CYCLES < 1 || CLEAR_CYCLES > RING_BITS) begin : clear_check
+        $error("agc_ctrl: CLEAR_CYCLES = %0d, but the phase count decodes 1 to %0d clear cycles", CLEAR_CYCLES,
+               RING_BITS);
+    end
+    if (IDLE_WINDOWS < 1 || DECAY_WINDOWS < 1) begin : count_check
+        $error("agc_ctrl: IDLE_WINDOWS = %0d and DECAY_WINDOWS = %0d, but both counts need a window or more",
+               IDLE_WINDOWS, DECAY_WINDOWS);
     end
     if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > WINDOW) begin : settle_check
         $error("agc_ctrl: SETTLE_CYCLES = %0d, but the pulse must end within one window", SETTLE_CYCLES);
@@ -41,10 +48,16 @@ module agc_ctrl (
     logic                   gated_clock;
     logic                   hold_sync;
     logic [RING_BITS-1:0]   phase;
-    logic [MISSED_BITS-1:0] missed;
     logic [QUIET_BITS-1:0]  quiet;
-    logic [BOOST_BITS-1:0]  boost;
-    logic [FALL_BITS-1:0]   fall;
+    logic [SHIFT_BITS-1:0]  shift;
+    logic [SHIFT_BITS-1:0]  next_shift;
+    logic                   rising;
+    logic                   halving;
+    logic                   grow;
+    logic                   same;
+    logic                   streak;
+    logic                   pinned;
+    logic [IDLE_BITS-1:0]   idle;
     logic                   last_edge;
     logic                   high_sample;
     logic                   low_sample;
@@ -91,7 +104,9 @@ module agc_ctrl (
 
     // Count the window from READY
     // The phase is a Johnson count, which moves one bit on each edge, so CLEAR is decoded from it
-    // without a glitch. CLEAR is high in phase 0 alone, the cycle in which the code moves.
+    // without a glitch. CLEAR covers phase 0, the cycle that ends as the code moves, and the cycle
+    // after it. The detector then sees the new gain for a whole cycle before it is armed, because a
+    // comparator still tripped by the old output would otherwise set a flag as CLEAR falls.
     assign last_edge = READY && phase == phase_state(WINDOW - 1);
 
     always_ff @(posedge gated_clock or negedge EN) begin
@@ -103,7 +118,7 @@ module agc_ctrl (
             phase <= {phase[RING_BITS-2:0], !phase[RING_BITS-1]};
     end
 
-    assign CLEAR = phase == '0;
+    assign CLEAR = !phase[RING_BITS-1] && !phase[CLEAR_CYCLES-1];
 
     // Sample the flags on the window's last edge
     // HIGH and LOW are set by the detector's latches asynchronously to CLK, so these two flops are
@@ -123,42 +138,62 @@ module agc_ctrl (
         end
     end
 
-    // Double the attack step in each HIGH window in a row
-    // The step falls back to one code only after ATTACK_RESTART_WINDOWS windows without HIGH, because
-    // a low tone can leave a single window without a positive peak in its armed time.
-    always_ff @(posedge gated_clock or negedge EN) begin
-        if (!EN) begin
-            boost  <= '0;
-            missed <= '0;
-        end else if (step_due) begin
-            if (high_sample) begin
-                missed <= '0;
-                if (boost != BOOST_BITS'(ATTACK_BOOSTS - 1)) boost <= boost + 1'b1;
-            end else if (missed == MISSED_BITS'(ATTACK_RESTART_WINDOWS - 1)) begin
-                boost  <= '0;
-                missed <= '0;
-            end else begin
-                missed <= missed + 1'b1;
-            end
-        end
-    end
-
-    // Count quiet windows, and double the decay step on each decay in a row
+    // Count quiet windows
+    // A window is quiet when neither flag was set. The code falls after DECAY_WINDOWS quiet windows
+    // in a row, because a 2 MHz tone can leave two windows in a row without a negative peak in
+    // their armed time.
     assign decay_due = !high_sample && !low_sample && quiet == QUIET_BITS'(DECAY_WINDOWS - 1);
 
     always_ff @(posedge gated_clock or negedge EN) begin
-        if (!EN) begin
+        if (!EN)
             quiet <= '0;
-            fall  <= '0;
+        else if (step_due) begin
+            if (high_sample || low_sample || decay_due) quiet <= '0;
+            else                                        quiet <= quiet + 1'b1;
+        end
+    end
+
+    // Size the step as a search
+    // The step doubles on each move that continues a run of two or more in the same direction, up
+    // to 2^MAX_SHIFT codes, so the flat top of the gain curve is crossed in a few windows. A move
+    // against the last one halves it, and so does every move after that until the step is back at
+    // one code, so an overshoot on the steepest slope is searched back in halves instead of being
+    // repeated. A halving move starts no run, so the first growth after a search comes only after two
+    // one-code moves in a row, because a two-code step there can jump the 2 dB window where the
+    // curve is steepest. IDLE_WINDOWS windows inside the thresholds (LOW set, HIGH clear) since the
+    // last move end the search. A single window is not enough, because a 2 MHz tone can leave one
+    // window without a positive peak in its armed time while the output is still far above the
+    // target. Quiet windows leave the count alone, so a decay can still grow. A flag that can't move
+    // the code (HIGH at 255, a decay at 0) is no move.
+    assign pinned     = GAIN == (high_sample ? 8'hff : 8'h00);
+    assign moving     = (high_sample || decay_due) && !pinned;
+    assign same       = high_sample == rising;
+    assign grow       = same && streak && !halving;
+    assign next_shift = grow ? (shift == SHIFT_BITS'(MAX_SHIFT) ? shift : shift + 1'b1)
+                             : (shift == '0 ? shift : shift - 1'b1);
+
+    always_ff @(posedge gated_clock or negedge EN) begin
+        if (!EN) begin
+            shift   <= '0;
+            rising  <= 1'b0;
+            halving <= 1'b0;
+            streak  <= 1'b0;
+            idle    <= '0;
         end else if (step_due) begin
-            if (high_sample || low_sample) begin
-                quiet <= '0;
-                fall  <= '0;
-            end else if (decay_due) begin
-                quiet <= '0;
-                if (fall != FALL_BITS'(DECAY_BOOSTS - 1)) fall <= fall + 1'b1;
-            end else begin
-                quiet <= quiet + 1'b1;
+            if (moving) begin
+                shift   <= next_shift;
+                rising  <= high_sample;
+                halving <= (halving || !same) && next_shift != '0;
+                streak  <= same && !halving;
+                idle    <= '0;
+            end else if (low_sample && !high_sample) begin
+                if (idle == IDLE_BITS'(IDLE_WINDOWS - 1)) begin
+                    shift   <= '0;
+                    halving <= 1'b0;
+                    streak  <= 1'b0;
+                end else begin
+                    idle <= idle + 1'b1;
+                end
             end
         end
     end
@@ -166,8 +201,7 @@ module agc_ctrl (
     // Step the code on the edge after the samples
     // The carry runs up from the step's bit as a borrow when the code falls, so the ninth bit marks
     // a step past 255 or below 0 alike.
-    assign moving = high_sample || decay_due;
-    assign step   = 9'd1 << (high_sample ? boost : fall);
+    assign step = 9'd1 << next_shift;
 
     always_comb begin
         logic carry;
@@ -187,11 +221,14 @@ module agc_ctrl (
             GAIN <= moved[8] ? {8{high_sample}} : moved[7:0];
     end
 
-    // Hold the offset loop in fast settle after a large step
+    // Hold the offset loop in fast settle after a large growing step
     // The pulse starts on the code's edge, which closes phase 0, and ends on the edge that closes
-    // phase SETTLE_CYCLES. A step cut short at 0 or 255 counts by the codes it really moves, and
-    // ~GAIN is the room left below 255.
-    assign large_step = moving && step >= 9'(SETTLE_MIN_STEP)
+    // phase SETTLE_CYCLES. With SETTLE_CYCLES = WINDOW the next large step renews it on that same
+    // edge, so a run of large steps holds fast settle throughout and leaves a single release. Steps of
+    // the halving search get no pulse, because they land near the target, where a release holds up
+    // to 0.6 of a 2 MHz output's peak as DC and the next flags read that DC as level. A step cut short
+    // at 0 or 255 counts by the codes it really moves, and ~GAIN is the room left below 255.
+    assign large_step = moving && grow && step >= 9'(SETTLE_MIN_STEP)
                         && (high_sample ? ~GAIN : GAIN) >= 8'(SETTLE_MIN_STEP);
 
     always_ff @(posedge gated_clock or negedge EN) begin

@@ -17,8 +17,8 @@ KIT_FILES = ["primitives.v", "sky130_fd_sc_hd.v"]
 # Each module's testbench, and the parameters that its model takes from the RTL
 MODULES = {
     "wake_seq": [],
-    "agc_ctrl": ["WINDOW", "ATTACK_BOOSTS", "ATTACK_RESTART_WINDOWS", "DECAY_WINDOWS", "DECAY_BOOSTS",
-                 "SETTLE_CYCLES", "SETTLE_MIN_STEP"],
+    "agc_ctrl": ["WINDOW", "CLEAR_CYCLES", "MAX_SHIFT", "DECAY_WINDOWS", "IDLE_WINDOWS", "SETTLE_CYCLES",
+                 "SETTLE_MIN_STEP"],
 }
 
 SUMMARY = re.compile(r"seq_bench summary: failures=(\d+) unknowns=(\d+) cases=(\d+)")

@@ -174,8 +174,8 @@ def test_controller_without_parameters_fails():
 
 def test_parameters_read_from_rtl():
     values = seq_bench.read_parameters(CASES / "agc_parameters.sv", PARAMETERS)
-    assert values == {"WINDOW": 6, "ATTACK_BOOSTS": 3, "ATTACK_RESTART_WINDOWS": 5, "DECAY_WINDOWS": 12,
-                      "DECAY_BOOSTS": 2, "SETTLE_CYCLES": 3, "SETTLE_MIN_STEP": 4}
+    assert values == {"WINDOW": 6, "CLEAR_CYCLES": 2, "MAX_SHIFT": 3, "DECAY_WINDOWS": 12, "IDLE_WINDOWS": 5,
+                      "SETTLE_CYCLES": 3, "SETTLE_MIN_STEP": 4}
 
 
 def test_project_rtl_has_the_parameters():
@@ -188,7 +188,7 @@ def test_project_rtl_has_the_parameters():
     ("edit", "message"),
     [
         (("localparam DECAY_WINDOWS=12;", ""), "has no localparam DECAY_WINDOWS"),
-        (("ATTACK_BOOSTS = 3;", "ATTACK_BOOSTS = 3;\n    localparam int ATTACK_BOOSTS = 4;"), "ATTACK_BOOSTS twice"),
+        (("MAX_SHIFT = 3;", "MAX_SHIFT = 3;\n    localparam int MAX_SHIFT = 4;"), "MAX_SHIFT twice"),
         (("WINDOW = 6;", "WINDOW = 2 * 3;"), "WINDOW to '2 * 3', not a number"),
         (("WINDOW = 6;", "WINDOW = -6;"), "not a number"),
     ],
