@@ -1,10 +1,11 @@
 Signalgain gain loop
 
 .include $ROOT/cells/signalgain_analog.spice
-* Run the gain controller's netlist in Icarus through d_cosim. Its kit cells as
-* transistors made a 2 us whole-circuit run about eight times slower, which this
-* bench at every corner can't carry. The power bench runs them as transistors.
-.include $ROOT/build/agc_ctrl/signalgain_cosim.spice
+* Run both logic netlists in Icarus through d_cosim. The controller's kit cells
+* as transistors made a 2 us whole-circuit run about eight times slower, and the
+* sequencer's 21 cells still took three fifths of an 8 us run. The wake and power
+* benches run the sequencer's cells as transistors.
+.include $ROOT/build/logic/signalgain_all_cosim.spice
 
 * Use Gear integration at the default tolerance with the KLU solver, which
 * halved the run time against reltol=1e-4. The loop's figures were checked at
@@ -47,20 +48,20 @@ Rsn in inn 100
 
 * device and ADC load
 X1 vdd 0 inp inn vctrl outp outn ib en clk ready agc hold
-+ gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 signalgain_cosim
++ gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 signalgain_all_cosim
 Clp outp 0 2p
 Cln outn 0 2p
 
 .control
 set num_threads=1
-save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 x1.xagc.cosim_loaded
+save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 x1.xlogic.cosim_loaded
 
 * link the controller's image into the run folder, where the wrapper names it
-shell ln -sf $ROOT/build/agc_ctrl/agc_ctrl.vvp agc_ctrl.vvp
+shell ln -sf $ROOT/build/logic/signalgain_logic.vvp signalgain_logic.vvp
 tran 1n $&stop 0 $&maxstep
 
 * check that the controller ran
-set cosim_flag = x1.xagc.cosim_loaded
+set cosim_flag = x1.xlogic.cosim_loaded
 source $ROOT/benches/cosim_check.ngs
 
 * check that the offset loop released the controller

@@ -1,7 +1,7 @@
 Signalgain gain loop at one tone
 
 .include $ROOT/cells/signalgain_analog.spice
-.include $ROOT/build/agc_ctrl/signalgain_cosim.spice
+.include $ROOT/build/logic/signalgain_all_cosim.spice
 
 * Use the agc bench's solver settings, which its convergence run checked.
 .param maxstep=2n tol=1e-3
@@ -35,20 +35,20 @@ Rsn in inn 100
 
 * device and ADC load
 X1 vdd 0 inp inn vctrl outp outn ib en clk ready agc hold
-+ gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 signalgain_cosim
++ gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 signalgain_all_cosim
 Clp outp 0 2p
 Cln outn 0 2p
 
 .control
 set num_threads=1
-save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 x1.xagc.cosim_loaded
+save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 x1.xlogic.cosim_loaded
 
 * link the controller's image into the run folder, where the wrapper names it
-shell ln -sf $ROOT/build/agc_ctrl/agc_ctrl.vvp agc_ctrl.vvp
+shell ln -sf $ROOT/build/logic/signalgain_logic.vvp signalgain_logic.vvp
 tran 1n $&stop 0 $&maxstep
 
 * check that the controller ran
-set cosim_flag = x1.xagc.cosim_loaded
+set cosim_flag = x1.xlogic.cosim_loaded
 source $ROOT/benches/cosim_check.ngs
 
 * check that the offset loop released the controller

@@ -153,12 +153,14 @@ The loop holds the differential output at 400 mVpp times VDD over 1.8 V for
 at 1.62 V and 440 mVpp at 1.98 V. The detector's thresholds are +1 dB and -1 dB
 of that level and are set by resistor ratios alone, so neither the resistor
 corner nor the temperature moves them. Inside that 2 dB window the code stays
-still. The detector's flags are armed for three of the four CLK cycles of each
-window. Above the window the code rises by 1, 2, 4 and then 8 codes in windows
-in a row, and below it, after two quiet windows, it falls by 1, 2, 4 and then
-8 codes over decays in a row. After every step of four codes or more the
-offset loop runs in fast settle for two CLK cycles, to remove the DC that the
-gain change leaves.
+still. The detector's flags are armed for the last two of the four CLK cycles
+of each window. Above the window the code rises, and below it, after three
+quiet windows, it falls. The step starts at one code, doubles on each move that
+continues a run in one direction, up to 32 codes, and halves on a reversal and
+on every move of the search that follows, so the loop crosses the flat top of
+the gain curve in about 3 us and then closes in on the target in halves. After
+each growing step of 8 codes or more the offset loop runs in fast settle for
+four CLK cycles, to remove the DC that the gain change leaves.
 Raise HOLD to freeze the code, for example during a received burst.
 
 .. list-table::

@@ -249,13 +249,17 @@ note.
        removed it with its 6 us time constant. The ``agc`` bench read -160
        to -182 mV after the attack against a 200 mV signal peak.
      - high
-     - The controller holds the offset loop in fast settle for two CLK
-       cycles after every code step of four codes or more (its SETTLE output,
-       OR-ed with the sequencer's FAST). Single-code steps issue no pulse,
-       because at low tones a pulse holds more DC than such a step leaves
-       (note on the gain loop with fast-settle pulses). Not met yet: the
-       settled windows read about -10 mV, but the periods just past the 2 us
-       guard read -52 to -77 mV while the attack is still moving.
+     - The controller holds the offset loop in fast settle for four CLK
+       cycles after each growing step of 8 codes or more (its SETTLE output,
+       OR-ed with the sequencer's FAST), so a run of large steps holds it
+       throughout. Steps of the search get no pulse, because at 2 MHz a
+       release near the target holds up to 0.6 of the output's peak as DC
+       (note on the gain loop step sized as a search). Not met: each large
+       step on the slope still moves its own tone period's mean by the DC
+       step and the amplitude step, and the search from code 0 outlasts the
+       2 us guard, so the row reads 72 to 127 mV. Three recorded attempts came
+       no closer than -52 to -77 mV, and the repair (the offset corrected
+       ahead of the steered stage) changes the architecture.
      - Row ``agc_dc`` of bench ``agc`` at every corner, open in
        ``signoff/pending``, and the logic bench's settle-pulse cases with the
        planted fault ``agc_settle_never``
@@ -282,27 +286,29 @@ note.
        ``agc`` bench ended, because the decay moved one code a window across
        the flat top of the gain curve.
      - medium
-     - The decay step grows 1, 2, 4, 8 codes over decays in a row, so the
-       decay takes 5.2 to 6.8 us at the sign-off corners (was 11.6 to
-       16.4 us). The DAC span is unchanged. Not met at the crossings: the
-       growing decay step overshoots on the steepest slope, so at
-       ss_n40C_1v98_low the strong level cycles between codes 100 and 115,
-       and ff_085C_1v62_low reads 3.84 dB of ripple.
-     - Rows ``agc_decay`` and ``agc_ripple`` at every corner, and the loop's
-       crossing runs in the crossings note, listed in ``signoff/pending``
+     - The step is sized as a search. It doubles on each move that continues
+       a run in one direction, up to 32 codes, and halves on a reversal and on
+       every move of the search that follows, so the flat top is crossed in
+       about 3 us and an overshoot on the steepest slope is searched back in
+       halves. The DAC span is unchanged. Every loop row is met at the three
+       crossings (ripple at most 0.011 dB in the ``agc`` bench).
+     - Rows ``agc_attack``, ``agc_decay`` and ``agc_ripple`` at every corner,
+       the loop's crossing runs in the crossings note, and the logic bench's
+       search cases
    * - C12
      - Flags armed for 200 ns of each 400 ns window missed the negative peaks
        of a 3 MHz tone, and the code decayed falsely.
      - medium
-     - The flags are armed for three cycles of four, the decay waits for two
-       quiet windows, and the attack step falls back only after two windows
-       without HIGH. The level rows at 2 and 20 MHz are met. The ripple rows
-       are not: at 2 MHz the fast-settle pulses hold up to about 180 mV, and
-       at 20 MHz the attack from code 0 has not ended 5 us before the run
-       stops.
+     - A decay waits for three quiet windows, which hold a negative peak of a
+       2 MHz tone at any phase. The flags stay armed for two cycles of four,
+       because arming them as the code moved let a comparator still tripped
+       by the old output set a false flag (note on the gain loop step sized as
+       a search). Two windows inside the thresholds are needed to end a
+       search. The rows at 2 and 20 MHz are met at every corner, the 2 MHz
+       rows from runs that end at 22 us.
      - Rows ``agc_tone_low_level``, ``agc_tone_high_level``,
        ``agc_tone_low_ripple`` and ``agc_tone_high_ripple`` of bench
-       ``agc_tone``, the ripple rows open in ``signoff/pending``
+       ``agc_tone``
    * - C13
      - The loop's half-step run covered two corners of four.
      - low

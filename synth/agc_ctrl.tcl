@@ -26,6 +26,10 @@ opt_clean
 
 # Tie constants to cells
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+
+# Keep a copy with whole buses for the macro logic's co-simulation netlist
+file mkdir build/agc_ctrl
+write_verilog -noattr -noexpr -nohex -nodec build/agc_ctrl/agc_ctrl_bus.v
 splitnets -ports
 opt_clean -purge
 

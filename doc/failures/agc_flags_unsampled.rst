@@ -19,9 +19,11 @@ Fix
 ---
 
 At the window's last edge both flags are sampled into one flip-flop each, and
-the code is updated from those samples on the next edge. CLEAR now stays high
-for the first two cycles of the window, so the flags re-arm a whole cycle after
-the code moves, once the DAC and the signal path have settled. The testbench
+the code is updated from those samples on the next edge. CLEAR stays high for
+the first two cycles of the window, so the flags re-arm a whole cycle after the
+code moves, once the DAC and the signal path have settled. A later controller
+armed them for three cycles and lost that cycle, with the false flags that the
+note on the gain loop step sized as a search records. The testbench
 sets flags 1 ns before the sampling edge and in each CLEAR cycle. Run against
 the first cut, it reported 4303 failures on the RTL and as many on the netlist,
 and it passes on the repaired controller (``seq_bench``, 2026-12-23).

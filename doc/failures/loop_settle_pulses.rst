@@ -64,3 +64,8 @@ At the crossings the growing decay step is itself a hazard. Where the gain
 curve is steepest (ss, -40 C, 1.98 V with low resistors, 0.986 dB a code) a
 decay of 8 codes raises the gain by about 8 dB, so the strong level cycled
 between codes 100 and 115 and never settled (crossings note).
+
+The controller that followed sizes its step as a search and pulses only after
+growing steps of 8 codes or more. It meets the ripple rows at both tones and
+the crossings, but not ``agc_dc`` (note on the gain loop step sized as a
+search).

@@ -138,19 +138,19 @@ In loop mode the gain is set by an 8-bit code instead of the VCTRL pin. The dete
 |---|---|
 | `gain_dac` | 8-bit DAC referenced to VDD by resistor ratios alone: bits 7 and 6 drive binary legs and bits 5 to 0 an R-2R ladder of one 168 kohm unit, with a divider that places code 0 at 0.30 VDD and code 255 at 0.75 VDD. A low-threshold pass gate joins the VCTRL pin to the steering gates in VCTRL mode, when the DAC draws no current. 60 devices. |
 | `agc_det` | OUTP and OUTN AC-coupled through MIM capacitors onto bias points that differ by a resistor-ratio fraction of VDD, one pair per threshold. Each of the two continuous-time comparators sets a flag latch, HIGH at +1 dB and LOW at -1 dB of a 200 mV differential peak at 1.8 V, which the controller clears. Off with LOOP low. |
-| `agc_ctrl` | Synthesised to 108 of the kit's cells, with its own clock gate and a mode latch. Runs only while EN, READY and the latched AGC are high, so in VCTRL mode and in power-down no register toggles. Its SETTLE output, the sequencer's FAST OR-ed with the controller's own fast-settle pulse, drives the offset loop. |
+| `agc_ctrl` | Synthesised to 141 of the kit's cells, with its own clock gate and a mode latch. Runs only while EN, READY and the latched AGC are high, so in VCTRL mode and in power-down no register toggles. Its SETTLE output, the sequencer's FAST OR-ed with the controller's own fast-settle pulse, drives the offset loop. |
 
-The controller's window is four CLK cycles. CLEAR holds both flags reset for the first cycle, and they are armed for the other three (300 ns), so a window sees the peaks of every tone from 2 to 20 MHz in most windows. At the window's last edge both flags are sampled into one flip-flop each, and on the next edge the code is updated.
+The controller's window is four CLK cycles. CLEAR holds both flags reset for the first two cycles, the cycle that ends as the code moves and the one after it, so the detector sees the new gain for a whole cycle before the flags are armed for the last two (200 ns). At the window's last edge both flags are sampled into one flip-flop each, and on the next edge the code is updated.
 
 | Window seen | Code change |
 |---|---|
-| HIGH set | up by 1, 2, 4 and then 8 codes over HIGH windows in a row; the step falls back to 1 only after two windows without HIGH |
-| LOW set, HIGH clear | none |
-| neither flag, in two windows in a row | down by 1, 2, 4 and then 8 codes over decays in a row; either flag restarts the count and the step |
+| HIGH set | up by the step |
+| LOW set, HIGH clear | none; the second such window since the last move ends a search |
+| neither flag, in three windows in a row | down by the step |
 
-Two quiet windows hold 600 ns of armed time, longer than a period of the lowest tone, so a tone that is in range does not decay falsely, and a run of quiet windows still crosses the flat top of the gain curve in a few microseconds. HOLD freezes the code and every count. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes.
+The step is sized as a search. It starts at one code and doubles on each move that continues a run of two or more moves in one direction, up to 32 codes, so the flat top of the gain curve is crossed in about 3 us. A move against the last one halves the step and starts a search, in which every move halves it again until it is one code, and a move of the search starts no run. Only after two one-code moves in a row does the step grow again, because two codes on the steepest slope (0.85 dB a code at ss_n40C_1v62) can jump the 2 dB window. A decay waits for three quiet windows, which hold a negative peak of a 2 MHz tone at any phase, while two can miss it. HOLD freezes the code and every count. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes. A flag that can't move the code (HIGH at 255, a decay at 0) changes no count.
 
-A gain change moves the output's DC by the input offset at the pair times the change of the gain stage's gain, and the slow offset loop removes it with its time constant of about 6 us. The controller therefore holds the offset loop in its fast settle for two CLK cycles (time constant near 0.12 us) after every code step of four codes or more, which happen while the loop crosses the flat top or follows a large input step. Single-code steps issue no pulse. They move the DC by a few millivolts, and a pulse at a low tone holds a correction of up to about 180 mV (at 2 MHz), because the fast loop follows the tone. The detector's AC coupling keeps the remaining DC out of the comparison, and the ADC sees it. In the `agc` bench of the CI run recorded below, with the 15 mV input offset, the settled windows read about -10 mV of DC, but the tone periods just past 2 us after the step to 200 mVpp, where the attack is still pulling the output down from about 8 dB over the target, read -52 to -77 mV, so the `agc_dc` row (40 mV) is not yet met. The landed loop without the pulses read -160 to -182 mV.
+A gain change moves the output's DC by the input offset at the pair times the change of the gain stage's gain, and the slow offset loop removes it with its time constant of about 6 us. The controller therefore holds the offset loop in its fast settle (time constant near 0.12 us) for four CLK cycles after each growing step of 8 codes or more, so a run of them holds it throughout the crossing of the flat top or the response to a large input step. Steps of a search get no pulse. They land near the target, and at a low tone the fast loop follows the tone, so a release there holds up to 0.6 of a 2 MHz output's peak as DC, which the detector's AC coupling passes to the next flags. The `agc_dc` row (40 mV) is not met. Each large step on the slope of the gain curve moves the mean of the tone period in which it falls by the step of the output's DC and by up to the step of its amplitude over pi, and the search from code 0 to the weak input's code (55 to 140) takes longer than the row's 2 us guard, so its last large steps fall outside it. The controller of the CI run recorded below reads 72 to 127 mV. The previous controller, whose growing steps stopped at 8 codes, read -52 to -77 mV, and the landed loop without pulses -160 to -182 mV. The settled windows read under 10 mV.
 
 The DAC's span is fixed to VDD: code 0 lies at 0.486 V and code 255 at 1.2145 V at 1.62 V supply at every corner, and the least step between codes is 2.82 to 3.49 mV (`dac` bench, rows `dac_code0`, `dac_code255` and `dac_monotonic`, the DAC alone on its schematic). At 1.62 V about half of the codes lie on the flat top of the gain curve.
 
