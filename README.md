@@ -154,7 +154,7 @@ A gain change moves the output's DC by the input offset at the pair times the ch
 
 The DAC's span is fixed to VDD: code 0 lies at 0.486 V and code 255 at 1.2145 V at 1.62 V supply at every corner, and the least step between codes is 2.82 to 3.49 mV (`dac` bench, rows `dac_code0`, `dac_code255` and `dac_monotonic`, the DAC alone on its schematic). At 1.62 V about half of the codes lie on the flat top of the gain curve.
 
-The loop regulates tones from 2 to 20 MHz: with a 200 mVpp tone on from READY the settled level lies within the rows' 2.5 dB at both ends at every corner (`agc_tone` bench, rows `agc_tone_low_level` and `agc_tone_high_level`). Its ripple does not yet meet 1 dB at three corners for either tone (rows `agc_tone_low_ripple` and `agc_tone_high_ripple`, in `signoff/pending`). At 2 MHz the fast-settle pulses of the attack leave up to about 180 mV of DC, and at 20 MHz the attack from code 0 has not ended 5 us before the 18 us run stops. The note on the gain loop with fast-settle pulses in `doc/failures/` records the controller's first cuts.
+The loop regulates tones from 2 to 20 MHz: with a 200 mVpp tone on from READY the settled level lies within the rows' 2.5 dB and its ripple within 1 dB at both ends at every corner (`agc_tone` bench, rows `agc_tone_low_level`, `agc_tone_low_ripple`, `agc_tone_high_level` and `agc_tone_high_ripple`). The 2 MHz runs end at 22 us and the 20 MHz runs at 18 us, because at 2 MHz each decay of the search waits 1.2 us for its three quiet windows and the last one came as late as 16 us (ss_n40C_1v62). The notes on the gain loop with fast-settle pulses and on the gain loop step sized as a search in `doc/failures/` record the controller's earlier cuts.
 
 ### Simulating the logic
 
@@ -171,7 +171,7 @@ A 2 us run of the whole circuit in loop mode at ss_085C_1v62 was timed before th
 | 42 cells toggling, KLU solver | 79 |
 | the R-2R DAC and the 42-cell logic's netlist in Icarus through d_cosim | 72 |
 
-The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `wake` benches therefore run the controller's gate-level netlist, with the kit's cell models, in Icarus through ngspice's d_cosim, and its outputs reach the analog blocks through one kit buffer each as transistors (`scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The `power` bench runs the controller's cells as transistors, so its leakage and switching count in both power rows. The `agc` bench uses ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth), the sequencer's release and the loop's figures did not move at half the step. The loop's code sequence did, in one window at each of the two corners checked, where the output's peak sat within a few hundredths of a dB of a threshold, so the requirement of an identical sequence is not met yet (note on the loop's code sequence at half the step, in `doc/failures/`). That run predates the present controller, whose loop benches have not yet been run at half their step.
+The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `agc_tone` benches therefore run the gate-level netlists of both the sequencer and the controller, with the kit's cell models, in Icarus through ngspice's d_cosim, and the logic's outputs reach the analog blocks through one kit buffer each as transistors (`synth/signalgain_logic.tcl` joins the two netlists under the RTL top without synthesising them again, `scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The sequencer's 21 cells alone had taken three fifths of the run: an 8 us `agc` run at tt_027C_1v80 took 125 CPU s with them as transistors and 50 CPU s with FAST and READY from sources (scratch runs on 2026-12-23), and the whole 55 us bench now takes about 430 s a corner against about 950 s, with the same code sequence at every corner and the same figures to 0.001 dB, 0.01 us and 0.1 mV. The `wake` bench runs the controller in Icarus and the sequencer's cells as transistors, and the `power` bench runs both as transistors, so their leakage and switching count in both power rows. The loop benches use ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth). Their half-step runs are recorded in the note on the loop's code sequence at half the step, in `doc/failures/`.
 
 The `wake` bench now uses the same solver settings. With the controller in Icarus only the sequencer's cells are transistors there, and scratch runs at tt_027C_1v80 and ss_085C_1v62 on 2026-12-23 gave the same count sequence and release, and the settling error and final value to within 0.03 uV, in half the time (178 against 360 s a corner). That is a check at the same step with another tolerance, not at half the step, and the half-step run at the four corners is still to be made. The `power` bench keeps reltol=1e-4, because at the default tolerance its count skipped from 6 to 15 (note on the power bench miscounting). It takes the power-down current from a second run that starts powered down, with CLK running, instead of waiting 20 us for the outputs' drift after an active run. The two agree to within the drift that is left after 40 us (note on the power bench miscounting), and the powered-down start reads 0.147 uA at tt_027C_1v80 where the old bench read 0.186 uA after 20 us of drift.
 
