@@ -307,9 +307,9 @@ DAC and the gain stage have not changed.
      - +0.06 and 0.002
      - -0.12 and 0.003
    * - Level and ripple at 20 MHz (dB)
-     - X20_FF
-     - X20_SS
-     - X20_SN
+     - +0.21 and 0.035
+     - -0.04 and 0.039
+     - -0.25 and 0.044
    * - Gain at code 0 and 255 (dB)
      - 21.93 and -38.60
      - 23.06 and -37.95

@@ -312,8 +312,11 @@ note.
    * - C13
      - The loop's half-step run covered two corners of four.
      - low
-     - Not yet repaired. The present controller's loop benches have not been
-       run at half their step (note on the loop's code sequence at half the
-       step).
+     - The ``agc`` bench and the ``agc_tone`` bench at 2 and 20 MHz were run at
+       half their step at all four corners. The figures agree within 0.03 dB,
+       0.15 mV and the printed 0.1 us, and the code sequences differ only in
+       five windows, each listed, where the output's amplitude sat within
+       0.25 dB of a trip. The ``wake`` bench at its default tolerance with KLU
+       was run at half its step at the four corners too.
      - The note on the loop's code sequence at half the step
 
