@@ -289,7 +289,7 @@ note.
      - The step is sized as a search. It doubles on each move that continues
        a run in one direction, up to 32 codes, and halves on a reversal and on
        every move of the search that follows, so the flat top is crossed in
-       about 3 us and an overshoot on the steepest slope is searched back in
+       about 4 us and an overshoot on the steepest slope is searched back in
        halves. The DAC span is unchanged. Every loop row is met at the three
        crossings (ripple at most 0.011 dB in the ``agc`` bench).
      - Rows ``agc_attack``, ``agc_decay`` and ``agc_ripple`` at every corner,

@@ -45,6 +45,12 @@ post-amplifier extracted, rest schematic, controller in Icarus.
        ss_n40C_1v62. Once the search reached one code the next decay grew to
        two codes, 1.7 dB on that corner's slope, and jumped the window (176 to
        174).
+   * - A move of the search starts no run, so growth needs two more
+       one-code moves
+     - Every row met at the four corners except the 2 MHz ripple at
+       ss_n40C_1v62 (1.63 dB), whose last decay of the search came at 16 us,
+       inside the 18 us run's settled window. With the 2 MHz runs ending at
+       22 us the ripple reads at most 0.003 dB (clean-clone CI run).
 
 Cause
 -----

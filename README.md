@@ -21,7 +21,7 @@ The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
 
-The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of a clean-clone CI run on 2026-12-23, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid`, `agc_dc`, `agc_tone_low_ripple` and `agc_tone_high_ripple` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
+The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of a clean-clone CI run on 2026-12-23, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid` and `agc_dc` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
@@ -42,16 +42,16 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 | function_typical | dB | 25.17 |  |  |  | vga_stage, post_amp extracted, rest schematic |
 | function_corners | dB | 25.17 | 26.44 | 28.14 | 23.91 | vga_stage, post_amp extracted, rest schematic |
 | power_active | mW | 4.576 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| power_down | uA | 0.1457 |  |  |  | vga_stage, post_amp extracted, rest schematic |
+| power_down | uA | 0.1471 |  |  |  | vga_stage, post_amp extracted, rest schematic |
 | model_high | dB | 0.4917 | 0.5531 | 0.5698 | 0.5256 | model against the transistors |
 | model_low | dB | 0.9401 | 0.9211 | 0.7785 | 0.8467 | model against the transistors |
 | logic_bench |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_reset |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_route |  | 0 |  |  |  | routed layout, OpenROAD |
-| logic_setup_slow | ns | 58.29 |  |  |  | routed layout, OpenROAD |
-| logic_hold_slow | ns | 0.6229 |  |  |  | routed layout, OpenROAD |
-| logic_setup_fast | ns | 59.23 |  |  |  | routed layout, OpenROAD |
-| logic_hold_fast | ns | 0.1544 |  |  |  | routed layout, OpenROAD |
+| logic_setup_slow | ns | 58.39 |  |  |  | routed layout, OpenROAD |
+| logic_hold_slow | ns | 0.6472 |  |  |  | routed layout, OpenROAD |
+| logic_setup_fast | ns | 59.27 |  |  |  | routed layout, OpenROAD |
+| logic_hold_fast | ns | 0.1633 |  |  |  | routed layout, OpenROAD |
 | wake_final | mV | 0.1505 | 0.4402 | 0.1864 | 0.1388 | vga_stage, post_amp extracted, rest schematic |
 | noise_load_counted | nV/rtHz | 0.7787 | 0.8903 | 0.5831 | 0.6473 | vga_stage, post_amp extracted, rest schematic |
 | release | us | 1.638 | 1.638 | 1.638 | 1.637 | vga_stage, post_amp extracted, rest schematic |
@@ -59,11 +59,11 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 | headroom | mV | 189.2 | 90.93 | 121.6 | 239.5 | vga_stage, post_amp extracted, rest schematic |
 | gain_cm_max | dB | 25.22 | 26.46 | 28.2 | 24.01 | vga_stage, post_amp extracted, rest schematic |
 | gain_cm_min | dB | -31.55 | -22.38 | -42.82 | -45.24 | vga_stage, post_amp extracted, rest schematic |
-| agc_level_weak | dB | -0.769 | -0.158 | -0.272 | -0.926 | vga_stage, post_amp extracted, rest schematic |
-| agc_level_strong | dB | -0.269 | -0.4 | 0.006 | -0.175 | vga_stage, post_amp extracted, rest schematic |
-| agc_attack | us | 2.8 | 3.2 | 5.2 | 8.5 | vga_stage, post_amp extracted, rest schematic |
-| agc_decay | us | 6 | 6.8 | 5.2 | 6 | vga_stage, post_amp extracted, rest schematic |
-| agc_ripple | dB | 0.012 | 0.011 | 0.012 | 0.73 | vga_stage, post_amp extracted, rest schematic |
+| agc_level_weak | dB | -0.767 | -0.564 | -1.006 | 0.443 | vga_stage, post_amp extracted, rest schematic |
+| agc_level_strong | dB | -0.264 | 0.502 | 0.011 | -0.095 | vga_stage, post_amp extracted, rest schematic |
+| agc_attack | us | 3.8 | 3.3 | 6.2 | 5.8 | vga_stage, post_amp extracted, rest schematic |
+| agc_decay | us | 8.7 | 7.6 | 10 | 7.2 | vga_stage, post_amp extracted, rest schematic |
+| agc_ripple | dB | 0.013 | 0.011 | 0.739 | 0.011 | vga_stage, post_amp extracted, rest schematic |
 | agc_code_gain_max | dB | 25.27 | 26.53 | 28.29 | 24.05 | vga_stage, post_amp extracted, rest schematic |
 | agc_code_gain_min | dB | -66.83 | -34.73 | -60.38 | -70.36 | vga_stage, post_amp extracted, rest schematic |
 | agc_step | dB | 0.6992 | 0.5392 | 0.8145 | 0.9485 | vga_stage, post_amp extracted, rest schematic |
@@ -74,22 +74,22 @@ The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and 
 | agc_trip_low_mismatch | dB | -0.3841 to 0.3158 |  |  |  | agc_det alone, schematic |
 | hd3_mid | dBc | -32.77 | -34.26 | -29.46 | -31.44 | vga_stage, post_amp extracted, rest schematic |
 | power_loop | mW | 4.765 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| agc_dc | mV | -62.69 | -57.76 | -52.32 | -76.93 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_low_level | dB | 0.226 | -1.712 | -1.828 | -0.491 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_low_ripple | dB | 0.808 | 6.065 | 5.165 | 1.635 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_high_level | dB | 0.167 | -0.427 | -1.751 | -0.262 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_high_ripple | dB | 3.283 | 1.339 | 5.58 | 0.045 | vga_stage, post_amp extracted, rest schematic |
+| agc_dc | mV | 71.94 | 87.09 | -127.2 | -109.6 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_low_level | dB | 0.235 | 0.058 | 0.057 | -0.133 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_low_ripple | dB | 0.001 | 0.003 | 0 | 0.002 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_high_level | dB | -0.403 | -0.059 | 0.524 | -0.265 | vga_stage, post_amp extracted, rest schematic |
+| agc_tone_high_ripple | dB | 0.041 | 0.036 | 0.04 | 0.045 | vga_stage, post_amp extracted, rest schematic |
 | dac_monotonic | mV | 3.17 | 2.82 | 2.85 | 3.49 | gain_dac alone, schematic |
 | dac_code0 | V | 0.4855 | 0.4858 | 0.4852 | 0.485 | gain_dac alone, schematic |
 | dac_code255 | V | 1.214 | 1.214 | 1.215 | 1.214 | gain_dac alone, schematic |
 
-The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The logic rows run once, from the Icarus testbenches of both modules and from the kit's OpenROAD flow on both, and stand under tt_027C_1v80, where the specification places them. The `agc` rows come from the whole circuit with the controller's netlist in Icarus (section Simulating the logic), the `agc_sweep` rows from the analog top with the code driven by the bench, and the `agc_trip` rows from the detector alone, on the out_buffer's output resistance.
+The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The logic rows run once, from the Icarus testbenches of both modules and from the kit's OpenROAD flow on both, and stand under tt_027C_1v80, where the specification places them. The `agc` and `agc_tone` rows come from the whole circuit with both logic netlists in Icarus (section Simulating the logic), the `agc_sweep` rows from the analog top with the code driven by the bench, and the `agc_trip` rows from the detector alone, on the out_buffer's output resistance.
 
 In VCTRL mode the first mode's rows stay close to what they gave before the loop was added, and every one is still met. The loop's blocks load the circuit: the detector's coupling capacitors and the DAC's pass gates take the bandwidth from 366.4 to 362.1 MHz at tt_027C_1v80 and from 298.8 to 295.3 MHz at ss_085C_1v62, and the controller's cells and the loop's switches add 85 nA of leakage to the powered-down current (0.100 to 0.186 uA). The settling error moved by up to 0.007 mV (0.153 to 0.159 mV at tt_027C_1v80), the model's errors by up to 0.003 dB, and the high-pass corner, the offset, `wake_final`, `function_corners` and `gain_max_hot_low` in their third or fourth digit. The logic's slacks changed with the larger routed block (setup 76.05 to 57.58 ns at the slow corner). The other rows are the same to the printed digit.
 
-Against the clean-clone CI run of the landed loop on 2026-12-23, the present controller, which now drives the offset loop's fast-settle pin through SETTLE, and the `wake` bench's solver settings moved the first mode's rows only in their last digits: `settle` by at most 5.5 uV, `release` by at most 0.5 ns, `function_corners` by at most 0.006 dB and `wake_final` by at most 0.1 uV. `power_down` moved from 0.185 to 0.146 uA because its bench now starts powered down instead of averaging the outputs' drift 20 us after an active run (note on the power bench miscounting), and `power_loop` from 4.764 to 4.765 mW with the controller's 108 cells. The logic's slacks grew (setup 57.58 to 58.29 ns at the slow corner).
+Against the clean-clone CI run of the landed loop on 2026-12-23, the search controller, which drives the offset loop's fast-settle pin through SETTLE, and the `wake` bench's solver settings moved the first mode's rows only in their last digits: `settle` by at most 5.5 uV, `release` by at most 0.5 ns, `function_corners` by at most 0.006 dB and `wake_final` by at most 0.1 uV. `power_down` moved from 0.185 to 0.147 uA because its bench now starts powered down instead of averaging the outputs' drift 20 us after an active run (note on the power bench miscounting), and `power_loop` from 4.764 to 4.765 mW with the controller's 141 cells. The logic's slacks grew (setup 57.58 to 58.39 ns at the slow corner).
 
-`signoff/pending` holds eight items. `hd3_mid` is missed because at +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc. `agc_dc`, `agc_tone_low_ripple` and `agc_tone_high_ripple` are the first cut of the loop's new rows, described under Loop mode, with one attempt each. Two items are crossings (`doc/crossings.rst`): the `headroom` row's 40.1 mV at fast devices, 85 C and 1.62 V with high resistors, and the loop at the cold, high-supply crossing, where the growing decay step overshoots on the steepest slope and the strong level never settles. The last two are the CI budget, described under Using the project, and the half-step runs of the loop benches and of the `wake` bench at its new tolerance, which are still to be made.
+`signoff/pending` holds four items. `hd3_mid` is missed because at +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc. `agc_dc` is missed because every large code step on the slope of the gain curve moves its own tone period's mean, and three recorded controllers came no closer than -52 to -77 mV against 40 mV (section Loop mode, and the note on the gain loop step sized as a search). The `headroom` row misses its 50 mV at one crossing (`doc/crossings.rst`), 40.1 mV at fast devices, 85 C and 1.62 V with high resistors. The controller's 141 cells exceed the plan's budget of under 100.
 
 The sign-off plants seven faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `dac_monotonic` on the DAC alone. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short), `agc_hold_ignored` (the controller stepping the code while HOLD is high) and `agc_settle_never` (the controller's fast-settle pulse never issued) fail `logic_bench`.
 
@@ -148,13 +148,13 @@ The controller's window is four CLK cycles. CLEAR holds both flags reset for the
 | LOW set, HIGH clear | none; the second such window since the last move ends a search |
 | neither flag, in three windows in a row | down by the step |
 
-The step is sized as a search. It starts at one code and doubles on each move that continues a run of two or more moves in one direction, up to 32 codes, so the flat top of the gain curve is crossed in about 3 us. A move against the last one halves the step and starts a search, in which every move halves it again until it is one code, and a move of the search starts no run. Only after two one-code moves in a row does the step grow again, because two codes on the steepest slope (0.85 dB a code at ss_n40C_1v62) can jump the 2 dB window. A decay waits for three quiet windows, which hold a negative peak of a 2 MHz tone at any phase, while two can miss it. HOLD freezes the code and every count. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes. A flag that can't move the code (HIGH at 255, a decay at 0) changes no count.
+The step is sized as a search. It starts at one code and doubles on each move that continues a run of two or more moves in one direction, up to 32 codes, so the flat top of the gain curve is crossed in about 4 us. A move against the last one halves the step and starts a search, in which every move halves it again until it is one code, and a move of the search starts no run. Only after two one-code moves in a row does the step grow again, because two codes on the steepest slope (0.85 dB a code at ss_n40C_1v62) can jump the 2 dB window. A decay waits for three quiet windows, which hold a negative peak of a 2 MHz tone at any phase, while two can miss it. HOLD freezes the code and every count. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes. A flag that can't move the code (HIGH at 255, a decay at 0) changes no count.
 
-A gain change moves the output's DC by the input offset at the pair times the change of the gain stage's gain, and the slow offset loop removes it with its time constant of about 6 us. The controller therefore holds the offset loop in its fast settle (time constant near 0.12 us) for four CLK cycles after each growing step of 8 codes or more, so a run of them holds it throughout the crossing of the flat top or the response to a large input step. Steps of a search get no pulse. They land near the target, and at a low tone the fast loop follows the tone, so a release there holds up to 0.6 of a 2 MHz output's peak as DC, which the detector's AC coupling passes to the next flags. The `agc_dc` row (40 mV) is not met. Each large step on the slope of the gain curve moves the mean of the tone period in which it falls by the step of the output's DC and by up to the step of its amplitude over pi, and the search from code 0 to the weak input's code (55 to 140) takes longer than the row's 2 us guard, so its last large steps fall outside it. The controller of the CI run recorded below reads 72 to 127 mV. The previous controller, whose growing steps stopped at 8 codes, read -52 to -77 mV, and the landed loop without pulses -160 to -182 mV. The settled windows read under 10 mV.
+A gain change moves the output's DC by the input offset at the pair times the change of the gain stage's gain, and the slow offset loop removes it with its time constant of about 6 us. The controller therefore holds the offset loop in its fast settle (time constant near 0.12 us) for four CLK cycles after each growing step of 8 codes or more, so a run of them holds it throughout the crossing of the flat top or the response to a large input step. Steps of a search get no pulse. They land near the target, and at a low tone the fast loop follows the tone, so a release there holds up to 0.6 of a 2 MHz output's peak as DC, which the detector's AC coupling passes to the next flags. The `agc_dc` row (40 mV) is not met. Each large step on the slope of the gain curve moves the mean of the tone period in which it falls by the step of the output's DC and by up to the step of its amplitude over pi, and the search from code 0 to the weak input's code (55 to 140) takes longer than the row's 2 us guard, so its last large steps fall outside it. The controller of the CI run recorded below reads 72 to 127 mV in magnitude. The previous controller, whose growing steps stopped at 8 codes, read -52 to -77 mV, and the landed loop without pulses -160 to -182 mV. In the settled windows, the last 5 us before each input step, the outputs' DC reads at most 20 mV at three corners and up to 62 mV at ss_n40C_1v62, where the search's last decays come within 10 us of the window's end and the slow loop is still removing their DC (the CI run's `agc` waveforms, read period by period).
 
 The DAC's span is fixed to VDD: code 0 lies at 0.486 V and code 255 at 1.2145 V at 1.62 V supply at every corner, and the least step between codes is 2.82 to 3.49 mV (`dac` bench, rows `dac_code0`, `dac_code255` and `dac_monotonic`, the DAC alone on its schematic). At 1.62 V about half of the codes lie on the flat top of the gain curve.
 
-The loop regulates tones from 2 to 20 MHz: with a 200 mVpp tone on from READY the settled level lies within the rows' 2.5 dB and its ripple within 1 dB at both ends at every corner (`agc_tone` bench, rows `agc_tone_low_level`, `agc_tone_low_ripple`, `agc_tone_high_level` and `agc_tone_high_ripple`). The 2 MHz runs end at 22 us and the 20 MHz runs at 18 us, because at 2 MHz each decay of the search waits 1.2 us for its three quiet windows and the last one came as late as 16 us (ss_n40C_1v62). The notes on the gain loop with fast-settle pulses and on the gain loop step sized as a search in `doc/failures/` record the controller's earlier cuts.
+The loop regulates tones from 2 to 20 MHz: with a 200 mVpp tone on from READY the settled level lies within the rows' 2.5 dB and its ripple within 1 dB at both ends at every corner (`agc_tone` bench, rows `agc_tone_low_level`, `agc_tone_low_ripple`, `agc_tone_high_level` and `agc_tone_high_ripple`). The 2 MHz runs end at 22 us and the 20 MHz runs at 18 us, because at 2 MHz each decay of the search waits 1.2 us for its three quiet windows and the last one came as late as 16 us (ss_n40C_1v62). The notes on the gain loop with fast-settle pulses and on the gain loop step sized as a search in `doc/failures/` record the controller's earlier cuts. At the three crossings where the landed loop had not settled (fast devices at 85 C and 1.62 V, and slow devices at 85 C and 1.62 V and at -40 C and 1.98 V, each with low resistors) every loop row but `agc_dc` is met: the settled ripple reads at most 0.011 dB at 10 MHz, 0.003 dB at 2 MHz and 0.044 dB at 20 MHz (`signoff sim benches/crossings.toml` runs of 2026-12-23, recorded in `doc/crossings.rst`).
 
 ### Simulating the logic
 
@@ -223,7 +223,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23, before the changes below, took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME, passed in 29 min 4 s, and `make test` took 1721 s of wall time and 182.6 CPU minutes (10815 s user and 141 s system, as `.ci/run` now prints). Both budgets are missed, and the CPU figure is inflated by six scratch runs at the lowest priority (the loop's crossing runs) that shared the machine with its second half. The savings banked are the `power` bench's power-down figure from a powered-down start (about 8 CPU minutes), the `wake` bench at the default tolerance with KLU (about 12 CPU minutes), and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 103 s against 535 s). They were outweighed by the new `agc_tone` runs (eight runs of 18 us, 20 MHz costing about 26 CPU seconds per simulated microsecond) and by the `agc` bench, which the controller's fast-settle pulses and its longer settled windows (55 us against 60 us, but about 18 against 12 CPU seconds per microsecond) made dearer. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the four rows that `signoff/pending` lists failing, and the tables above come from that run.
+`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23 took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 19 min 20 s, and `make test` took 1143 s of wall time and 110.3 CPU minutes (6511 s user and 106 s system, as `.ci/run` prints). The whole `.ci/run` took 110.6 CPU minutes. The largest savings are the loop benches with both logic netlists in Icarus (about 430 against 950 CPU seconds for an `agc` corner, section Simulating the logic), the `power` bench's power-down figure from a powered-down start, the `wake` bench at the default tolerance with KLU, and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 98 s). The longest benches are now `agc` (about 29 CPU minutes over the four corners), `agc_tone` (about 24), `wake` (15), `power` (13) and `agc_sweep` (10), from `signoff sim` runs of each bench on 2026-12-23. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows that `signoff/pending` lists failing, and the tables above come from that run.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
