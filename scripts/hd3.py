@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 
-from bench_files import InputError, read_lines, resolve
+from bench_files import InputError, read_table, resolve
 
 # Linear resampling of a coarser record adds errors near -50 dBc, so such a record is refused
 MIN_RAW_POINTS_PER_PERIOD = 100
+MAX_COLUMNS = 200
 
 
 def progress(message):
@@ -16,33 +17,11 @@ def progress(message):
 
 
 def read_wrdata(path, vector):
-    lines = read_lines(path)
-
-    # Parse numeric rows
-    rows = []
-    line_numbers = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path} line {number} is not numeric: {line.strip()[:60]!r}")
-        if rows and len(row) != len(rows[0]):
-            raise InputError(f"{path} line {number} has {len(row)} columns, not {len(rows[0])}")
-        if not all(np.isfinite(row)):
-            raise InputError(f"{path} line {number} holds NaN or infinity")
-        rows.append(row)
-        line_numbers.append(number)
-    if not rows:
-        raise InputError(f"{path} holds no data")
+    # Take any even number of columns, since wrdata writes a time column before every vector
+    table, line_numbers = read_table(path, range(2, MAX_COLUMNS + 1, 2), "time and value pairs")
 
     # Check time and value pairs
-    table = np.array(rows)
     columns = table.shape[1]
-    if columns % 2:
-        raise InputError(f"{path} has {columns} columns, not time and value pairs")
     if vector > columns // 2:
         raise InputError(f"{path} holds {columns // 2} vectors, so vector {vector} is missing")
     time = table[:, 0]
