@@ -553,10 +553,61 @@ module agc_ctrl_tb #(
               $sformatf("%s: GAIN=%0d SETTLE=%b after a step cut to %0d codes", name, GAIN, SETTLE, room));
     endtask
 
+    // Move the code once a window one way, and expect steps of 2^first to 2^last codes
+    task automatic expect_steps(input bit up, input int first, input int last, input string name);
+        int direction = last >= first ? 1 : -1;
+        for (int power = first; power != last + direction; power += direction) begin
+            run(up ? 2 : 0, up ? 1 : DECAY_WINDOWS, name);
+            expect_move(step_of(power), $sformatf("%s, %0d codes", name, step_of(power)));
+        end
+    endtask
+
+    // Check the moves that reach a rail and the flags that pin the code there
+    // HIGH at 255 and a decay at 0 are no move, so they keep the idle count and the step. The
+    // windows that push the code into the rail are HIGH windows at 255 and quiet ones at 0.
+    task automatic rail_cases(input bit up);
+        string at = up ? "at 255" : "at 0";
+        string push = up ? "HIGH" : "decay";
+        string pull = up ? "decay" : "HIGH";
+        int push_level = up ? 2 : 0;
+        int pull_level = up ? 0 : 2;
+        int push_windows = up ? 1 : DECAY_WINDOWS;
+        int pull_windows = up ? DECAY_WINDOWS : 1;
+
+        // Cut steps short at the rail, and pulse by the codes they really move
+        if (1 << MAX_SHIFT > SETTLE_MIN_STEP)
+            cut_at_rail(up, SETTLE_MIN_STEP, 255, 0, $sformatf("%s cut %s with a pulse", push, at));
+        if (SETTLE_MIN_STEP > 1 && 1 << MAX_SHIFT >= SETTLE_MIN_STEP)
+            cut_at_rail(up, 1, SETTLE_MIN_STEP - 1, SETTLE_MIN_STEP,
+                        $sformatf("%s cut %s without a pulse", push, at));
+        move_to(up ? 255 : 0, $sformatf("%s to the rail %s", push, at));
+
+        // Keep the idle count over a pinned flag
+        // The case needs a last step of 4 codes or more, so that a search kept by mistake would
+        // reverse with a step of more than one code.
+        check(shift >= 2, $sformatf("%s to the rail %s: the last step was %0d codes, too few for the idle count",
+                                    push, at, 1 << shift));
+        run(1, IDLE_WINDOWS - 1, $sformatf("LOW %s", at));
+        run(push_level, up ? 2 : DECAY_WINDOWS, $sformatf("%s %s between LOW windows", push, at));
+        expect_step(0, $sformatf("%s %s between LOW windows", push, at));
+        run(1, 1, $sformatf("LOW %s after a pinned %s", at, push));
+        run(pull_level, pull_windows, $sformatf("%s %s after the end", pull, at));
+        expect_move(1, $sformatf("%s %s after the end of the search", pull, at));
+
+        // Keep the step over pinned flags, so the first two moves away move one code each
+        run(push_level, push_windows, $sformatf("%s back to the rail %s", push, at));
+        expect_move(1, $sformatf("%s back to the rail %s", push, at));
+        run(push_level, (MAX_SHIFT + 2) * push_windows, $sformatf("%s %s", push, at));
+        expect_step(0, $sformatf("%s %s", push, at));
+        for (int number = 1; number <= 3; number++) begin
+            run(pull_level, pull_windows, $sformatf("%s after %s %s", pull, push, at));
+            expect_move(run_step(number), $sformatf("%s %0d after %s %s", pull, number, push, at));
+        end
+    endtask
+
     initial begin
         realtime phase;
         int step;
-        bit last_up;
         int falls;
         realtime last_large;
         int choice;
@@ -756,11 +807,7 @@ module agc_ctrl_tb #(
         end
 
         // Grow again once the search is back at one code, after one more move of one code
-        last_up = rising;
-        for (int power = 0; power <= 2; power++) begin
-            run(last_up ? 2 : 0, last_up ? 1 : DECAY_WINDOWS, "alternating search, regrowth");
-            expect_move(step_of(power), $sformatf("alternating search, regrowth %0d", power + 1));
-        end
+        expect_steps(rising, 0, 2, "alternating search, regrowth");
         report_group("alternating search");
 
         // Start no run on the halving move that reaches one code, in either direction
@@ -773,22 +820,10 @@ module agc_ctrl_tb #(
             run(2, 1, "halving move, HIGH growth");
             expect_move(run_step(number), $sformatf("halving move, HIGH %0d", number));
         end
-        for (int power = 2; power >= 0; power--) begin
-            run(0, DECAY_WINDOWS, "halving move, decay search");
-            expect_move(step_of(power), $sformatf("halving move, decay halved to %0d codes", step_of(power)));
-        end
-        for (int power = 0; power <= 2; power++) begin
-            run(0, DECAY_WINDOWS, "halving move, decays after it");
-            expect_move(step_of(power), $sformatf("halving move, decay %0d after it", power + 1));
-        end
-        for (int power = 1; power >= 0; power--) begin
-            run(2, 1, "halving move, HIGH search");
-            expect_move(step_of(power), $sformatf("halving move, HIGH halved to %0d codes", step_of(power)));
-        end
-        for (int power = 0; power <= 2; power++) begin
-            run(2, 1, "halving move, HIGH after it");
-            expect_move(step_of(power), $sformatf("halving move, HIGH %0d after it", power + 1));
-        end
+        expect_steps(1'b0, 2, 0, "halving move, decay search");
+        expect_steps(1'b0, 0, 2, "halving move, decays after it");
+        expect_steps(1'b1, 1, 0, "halving move, HIGH search");
+        expect_steps(1'b1, 0, 2, "halving move, HIGH after it");
         report_group("halving move");
 
         // Keep the search over fewer than IDLE_WINDOWS windows inside the thresholds
@@ -870,63 +905,12 @@ module agc_ctrl_tb #(
             expect_move(run_step(number), $sformatf("HIGH %0d after decays at 0 from reset", number));
         end
 
-        // Cut decays short at 0, and pulse by the codes they really move
-        if (1 << MAX_SHIFT > SETTLE_MIN_STEP)
-            cut_at_rail(1'b0, SETTLE_MIN_STEP, 255, 0, "decay cut at 0 with a pulse");
-        if (SETTLE_MIN_STEP > 1 && 1 << MAX_SHIFT >= SETTLE_MIN_STEP)
-            cut_at_rail(1'b0, 1, SETTLE_MIN_STEP - 1, SETTLE_MIN_STEP, "decay cut at 0 without a pulse");
-        move_to(0, "decay to 0");
-
-        // Keep the idle count over a decay at 0
-        // The case needs a last step of 4 codes or more, so that a search kept by mistake would
-        // reverse with a step of more than one code.
-        check(shift >= 2, $sformatf("decay to 0: the last step was %0d codes, too few for the idle count",
-                                    1 << shift));
-        run(1, IDLE_WINDOWS - 1, "LOW at 0");
-        run(0, DECAY_WINDOWS, "decay at 0 between LOW windows");
-        expect_step(0, "decay at 0 between LOW windows");
-        run(1, 1, "LOW at 0 after a decay");
-        run(2, 1, "HIGH from 0 after the end");
-        expect_move(1, "HIGH from 0 after the end of the search");
-
-        // Keep the step over decays at 0 after a search
-        run(0, DECAY_WINDOWS, "decay back to 0");
-        expect_move(1, "decay back to 0");
-        run(0, (MAX_SHIFT + 2) * DECAY_WINDOWS, "decays at 0");
-        expect_step(0, "decays at 0");
-        for (int number = 1; number <= 3; number++) begin
-            run(2, 1, "HIGH after decays at 0");
-            expect_move(run_step(number), $sformatf("HIGH %0d after decays at 0", number));
-        end
+        rail_cases(1'b0);
         report_group("decay to 0");
 
-        // Cut HIGH steps short at 255, and pulse by the codes they really move
+        // Saturate at 255
         cases++;
-        if (1 << MAX_SHIFT > SETTLE_MIN_STEP)
-            cut_at_rail(1'b1, SETTLE_MIN_STEP, 255, 0, "HIGH cut at 255 with a pulse");
-        if (SETTLE_MIN_STEP > 1 && 1 << MAX_SHIFT >= SETTLE_MIN_STEP)
-            cut_at_rail(1'b1, 1, SETTLE_MIN_STEP - 1, SETTLE_MIN_STEP, "HIGH cut at 255 without a pulse");
-        move_to(255, "HIGH to 255");
-
-        // Keep the idle count over HIGH at 255
-        check(shift >= 2, $sformatf("HIGH to 255: the last step was %0d codes, too few for the idle count",
-                                    1 << shift));
-        run(1, IDLE_WINDOWS - 1, "LOW at 255");
-        run(2, 2, "HIGH at 255 between LOW windows");
-        expect_step(0, "HIGH at 255 between LOW windows");
-        run(1, 1, "LOW at 255 after HIGH");
-        run(0, DECAY_WINDOWS, "decay from 255 after the end");
-        expect_move(1, "decay from 255 after the end of the search");
-
-        // Keep the step over HIGH at 255, so the first two decays after it move one code
-        run(2, 1, "HIGH back to 255");
-        expect_move(1, "HIGH back to 255");
-        run(2, MAX_SHIFT + 2, "HIGH at 255");
-        expect_step(0, "HIGH at 255");
-        for (int number = 1; number <= 3; number++) begin
-            run(0, DECAY_WINDOWS, "decay after HIGH at 255");
-            expect_move(run_step(number), $sformatf("decay %0d after HIGH at 255", number));
-        end
+        rail_cases(1'b1);
         report_group("saturation");
 
         // Hold the pulse through a run of large steps, and release it SETTLE_CYCLES cycles after the last

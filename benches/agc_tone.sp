@@ -43,11 +43,11 @@ Cln outn 0 2p
 set num_threads=1
 save outp outn ready gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 x1.xlogic.cosim_loaded
 
-* link the controller's image into the run folder, where the wrapper names it
+* link the logic's image into the run folder, where the wrapper names it
 shell ln -sf $ROOT/build/logic/signalgain_logic.vvp signalgain_logic.vvp
 tran 1n $&stop 0 $&maxstep
 
-* check that the controller ran
+* check that the logic ran
 set cosim_flag = x1.xlogic.cosim_loaded
 source $ROOT/benches/cosim_check.ngs
 

@@ -232,16 +232,17 @@ steps remove most of it, but each large step on the slope of the gain curve
 still moves the mean of its own tone period by the DC step and by up to the
 amplitude step over pi. With the 15 mV input offset the worst tone period
 outside 2 us after an input step reads 72 to 127 mV in magnitude over the
-corners, against -160 to -182 mV before the pulses were added. In the last
+corners in the sign-off run named under Performance, against -160 to -182 mV before the pulses were added. In the last
 5 us before each input step the DC reads at most 20 mV at three corners and up
 to 62 mV at ss_n40C_1v62, where the slow loop is still removing the DC of the
 search's last decays. The detector is AC-coupled, so the loop does not see
 that transient, but the ADC does.
 
 The loop holds the level of tones from 2 to 20 MHz within 2.5 dB of the target
-with a ripple under 0.05 dB at every corner. At 2 MHz it settles last, because
-each decay waits for three quiet windows (1.2 us), so allow up to 16 us after
-READY there.
+with a ripple under 0.05 dB at every corner in the same run. At 2 MHz it
+settles last, because each decay waits for three quiet windows (1.2 us), so
+allow up to 16 us after READY there (``agc_tone`` runs of 2026-12-23 ending at
+18 us, core extracted).
 
 The gain DAC's span is fixed to VDD. At 1.62 V, code 0 lies at 0.486 V and code
 255 at 1.2145 V at every corner, and the least step between codes is 2.82 mV

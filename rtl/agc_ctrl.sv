@@ -154,17 +154,9 @@ module agc_ctrl (
     end
 
     // Size the step as a search
-    // The step doubles on each move that continues a run of two or more in the same direction, up
-    // to 2^MAX_SHIFT codes, so the flat top of the gain curve is crossed in a few windows. A move
-    // against the last one halves it, and so does every move after that until the step is back at
-    // one code, so an overshoot on the steepest slope is searched back in halves instead of being
-    // repeated. A halving move starts no run, so the first growth after a search comes only after two
-    // one-code moves in a row, because a two-code step there can jump the 2 dB window where the
-    // curve is steepest. IDLE_WINDOWS windows inside the thresholds (LOW set, HIGH clear) since the
-    // last move end the search. A single window is not enough, because a 2 MHz tone can leave one
-    // window without a positive peak in its armed time while the output is still far above the
-    // target. Quiet windows leave the count alone, so a decay can still grow. A flag that can't move
-    // the code (HIGH at 255, a decay at 0) is no move.
+    // A move of the search starts no run, because a two-code step right after it can jump the 2 dB
+    // window where the gain curve is steepest. A single window inside the thresholds does not end a
+    // search, because at 2 MHz a window can miss the positive peak while the output is far too high.
     assign pinned     = GAIN == (high_sample ? 8'hff : 8'h00);
     assign moving     = (high_sample || decay_due) && !pinned;
     assign same       = high_sample == rising;
@@ -222,12 +214,9 @@ module agc_ctrl (
     end
 
     // Hold the offset loop in fast settle after a large growing step
-    // The pulse starts on the code's edge, which closes phase 0, and ends on the edge that closes
-    // phase SETTLE_CYCLES. With SETTLE_CYCLES = WINDOW the next large step renews it on that same
-    // edge, so a run of large steps holds fast settle throughout and leaves a single release. Steps of
-    // the halving search get no pulse, because they land near the target, where a release holds up
-    // to 0.6 of a 2 MHz output's peak as DC and the next flags read that DC as level. A step cut short
-    // at 0 or 255 counts by the codes it really moves, and ~GAIN is the room left below 255.
+    // A run of such steps renews the pulse on the edge that would end it, so it holds throughout.
+    // Steps of the search get none, because at 2 MHz a release near the target holds up to 0.6 of
+    // the output's peak as DC. ~GAIN is the room left below 255.
     assign large_step = moving && grow && step >= 9'(SETTLE_MIN_STEP)
                         && (high_sample ? ~GAIN : GAIN) >= 8'(SETTLE_MIN_STEP);
 

@@ -84,7 +84,10 @@ Outputs' DC after a step
 
 The ``agc_dc`` row (40 mV) is still missed. Three controllers were run on the
 ``agc`` bench at the four corners, and the row's figure is the mean of the
-worst tone period outside the 2 us after each input step.
+worst tone period outside the 2 us after each input step. The first row comes
+from the previous clean-clone CI run, the others from ``signoff sim`` runs of
+2026-12-23, all with the gain stage and post-amplifier extracted and the rest
+schematic.
 
 .. list-table::
    :header-rows: 1

@@ -87,7 +87,7 @@ The model rows compare the Python model, built from simulations of each block al
 
 In VCTRL mode the first mode's rows stay close to what they gave before the loop was added, and every one is still met. The loop's blocks load the circuit: the detector's coupling capacitors and the DAC's pass gates take the bandwidth from 366.4 to 362.1 MHz at tt_027C_1v80 and from 298.8 to 295.3 MHz at ss_085C_1v62, and the controller's cells and the loop's switches add 85 nA of leakage to the powered-down current (0.100 to 0.186 uA). The settling error moved by up to 0.007 mV (0.153 to 0.159 mV at tt_027C_1v80), the model's errors by up to 0.003 dB, and the high-pass corner, the offset, `wake_final`, `function_corners` and `gain_max_hot_low` in their third or fourth digit. The logic's slacks changed with the larger routed block (setup 76.05 to 57.58 ns at the slow corner). The other rows are the same to the printed digit.
 
-Against the clean-clone CI run of the landed loop on 2026-12-23, the search controller, which drives the offset loop's fast-settle pin through SETTLE, and the `wake` bench's solver settings moved the first mode's rows only in their last digits: `settle` by at most 5.5 uV, `release` by at most 0.5 ns, `function_corners` by at most 0.006 dB and `wake_final` by at most 0.1 uV. `power_down` moved from 0.185 to 0.147 uA because its bench now starts powered down instead of averaging the outputs' drift 20 us after an active run (note on the power bench miscounting), and `power_loop` from 4.764 to 4.765 mW with the controller's 141 cells. The logic's slacks grew (setup 57.58 to 58.39 ns at the slow corner).
+Against the clean-clone CI run of the landed loop on 2026-12-23, the search controller, which drives the offset loop's fast-settle pin through SETTLE, and the `wake` bench's solver settings moved the first mode's rows only in their last digits: `settle` by at most 5.5 uV, `release` by at most 0.5 ns, `function_corners` by at most 0.006 dB and `wake_final` by at most 0.1 uV. `power_down` moved from 0.185 to 0.147 uA because its bench now starts powered down instead of averaging the outputs' drift 20 us after an active run (note on the power bench miscounting), and `power_loop` from 4.764 to 4.765 mW with the controller's 141 cells. Against the CI run recorded before this revision, with the 108-cell controller, every row of the first mode gave the same figure to the printed digit except `power_down` (0.1457 to 0.1471 uA, the leakage of the larger controller's cells in the `power` bench). The logic's slacks grew (setup 57.58 to 58.39 ns at the slow corner).
 
 `signoff/pending` holds four items. `hd3_mid` is missed because at +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc. `agc_dc` is missed because every large code step on the slope of the gain curve moves its own tone period's mean, and three recorded controllers came no closer than -52 to -77 mV against 40 mV (section Loop mode, and the note on the gain loop step sized as a search). The `headroom` row misses its 50 mV at one crossing (`doc/crossings.rst`), 40.1 mV at fast devices, 85 C and 1.62 V with high resistors. The controller's 141 cells exceed the plan's budget of under 100.
 
@@ -148,13 +148,13 @@ The controller's window is four CLK cycles. CLEAR holds both flags reset for the
 | LOW set, HIGH clear | none; the second such window since the last move ends a search |
 | neither flag, in three windows in a row | down by the step |
 
-The step is sized as a search. It starts at one code and doubles on each move that continues a run of two or more moves in one direction, up to 32 codes, so the flat top of the gain curve is crossed in about 4 us. A move against the last one halves the step and starts a search, in which every move halves it again until it is one code, and a move of the search starts no run. Only after two one-code moves in a row does the step grow again, because two codes on the steepest slope (0.85 dB a code at ss_n40C_1v62) can jump the 2 dB window. A decay waits for three quiet windows, which hold a negative peak of a 2 MHz tone at any phase, while two can miss it. HOLD freezes the code and every count. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes. A flag that can't move the code (HIGH at 255, a decay at 0) changes no count.
+The step is sized as a search. It starts at one code and doubles on each move that continues a run of two or more moves in one direction, up to 32 codes, so the flat top of the gain curve is crossed in about 4 us. A move against the last one halves the step and starts a search, in which every move halves it again until it is one code. A move of the search starts no run, so after a search the step grows again only after a further one-code move, because two codes on the steepest slope (0.81 dB a code at ss_n40C_1v62, `agc_step` in the CI run recorded below) jumped the window in a scratch run whose trips lay closer than 2 dB (note on the gain loop step sized as a search). A decay waits for three quiet windows, which hold a negative peak of a 2 MHz tone at any phase, while two can miss it. HOLD freezes the code and every count. The code is 0 while EN is low, in VCTRL mode and until READY rises, so the offset loop's fast settle sees the same gain in both modes. A flag that can't move the code (HIGH at 255, a decay at 0) changes no count.
 
-A gain change moves the output's DC by the input offset at the pair times the change of the gain stage's gain, and the slow offset loop removes it with its time constant of about 6 us. The controller therefore holds the offset loop in its fast settle (time constant near 0.12 us) for four CLK cycles after each growing step of 8 codes or more, so a run of them holds it throughout the crossing of the flat top or the response to a large input step. Steps of a search get no pulse. They land near the target, and at a low tone the fast loop follows the tone, so a release there holds up to 0.6 of a 2 MHz output's peak as DC, which the detector's AC coupling passes to the next flags. The `agc_dc` row (40 mV) is not met. Each large step on the slope of the gain curve moves the mean of the tone period in which it falls by the step of the output's DC and by up to the step of its amplitude over pi, and the search from code 0 to the weak input's code (55 to 140) takes longer than the row's 2 us guard, so its last large steps fall outside it. The controller of the CI run recorded below reads 72 to 127 mV in magnitude. The previous controller, whose growing steps stopped at 8 codes, read -52 to -77 mV, and the landed loop without pulses -160 to -182 mV. In the settled windows, the last 5 us before each input step, the outputs' DC reads at most 20 mV at three corners and up to 62 mV at ss_n40C_1v62, where the search's last decays come within 10 us of the window's end and the slow loop is still removing their DC (the CI run's `agc` waveforms, read period by period).
+A gain change moves the output's DC by the input offset at the pair times the change of the gain stage's gain, and the slow offset loop removes it with its time constant of about 6 us. The controller therefore holds the offset loop in its fast settle (time constant near 0.12 us) for four CLK cycles after each growing step of 8 codes or more, so a run of them holds it throughout the crossing of the flat top or the response to a large input step. Steps of a search get no pulse. They land near the target, and at a low tone the fast loop follows the tone, so a release there holds up to 0.6 of a 2 MHz output's peak as DC, which the detector's AC coupling passes to the next flags. The `agc_dc` row (40 mV) is not met. Each large step on the slope of the gain curve moves the mean of the tone period in which it falls by the step of the output's DC and by up to the step of its amplitude over pi, and the search from code 0 to the weak input's code (55 to 140) takes longer than the row's 2 us guard, so its last large steps fall outside it. The controller reads 72 to 127 mV in magnitude in the CI run recorded below (gain stage and post-amplifier extracted, rest schematic). The previous controller, whose growing steps stopped at 8 codes, read -52 to -77 mV in the previous clean-clone CI run, and the landed loop without pulses -160 to -182 mV in the review's run. In the settled windows, the last 5 us before each input step, the outputs' DC reads at most 20 mV at three corners and up to 62 mV at ss_n40C_1v62, where the search's last decays come within 10 us of the window's end and the slow loop is still removing their DC (the CI run's `agc` waveforms, read period by period).
 
 The DAC's span is fixed to VDD: code 0 lies at 0.486 V and code 255 at 1.2145 V at 1.62 V supply at every corner, and the least step between codes is 2.82 to 3.49 mV (`dac` bench, rows `dac_code0`, `dac_code255` and `dac_monotonic`, the DAC alone on its schematic). At 1.62 V about half of the codes lie on the flat top of the gain curve.
 
-The loop regulates tones from 2 to 20 MHz: with a 200 mVpp tone on from READY the settled level lies within the rows' 2.5 dB and its ripple within 1 dB at both ends at every corner (`agc_tone` bench, rows `agc_tone_low_level`, `agc_tone_low_ripple`, `agc_tone_high_level` and `agc_tone_high_ripple`). The 2 MHz runs end at 22 us and the 20 MHz runs at 18 us, because at 2 MHz each decay of the search waits 1.2 us for its three quiet windows and the last one came as late as 16 us (ss_n40C_1v62). The notes on the gain loop with fast-settle pulses and on the gain loop step sized as a search in `doc/failures/` record the controller's earlier cuts. At the three crossings where the landed loop had not settled (fast devices at 85 C and 1.62 V, and slow devices at 85 C and 1.62 V and at -40 C and 1.98 V, each with low resistors) every loop row but `agc_dc` is met: the settled ripple reads at most 0.011 dB at 10 MHz, 0.003 dB at 2 MHz and 0.044 dB at 20 MHz (`signoff sim benches/crossings.toml` runs of 2026-12-23, recorded in `doc/crossings.rst`).
+The loop regulates tones from 2 to 20 MHz: with a 200 mVpp tone on from READY the settled level lies within the rows' 2.5 dB and its ripple within 1 dB at both ends at every corner (`agc_tone` bench, rows `agc_tone_low_level`, `agc_tone_low_ripple`, `agc_tone_high_level` and `agc_tone_high_ripple`). The 2 MHz runs end at 22 us and the 20 MHz runs at 18 us, because at 2 MHz each decay of the search waits 1.2 us for its three quiet windows and the last one came as late as 16 us (ss_n40C_1v62, an 18 us `signoff sim` run of 2026-12-23, core extracted). The notes on the gain loop with fast-settle pulses and on the gain loop step sized as a search in `doc/failures/` record the controller's earlier cuts. At the three crossings where the landed loop had not settled (fast devices at 85 C and 1.62 V, and slow devices at 85 C and 1.62 V and at -40 C and 1.98 V, each with low resistors) every loop row but `agc_dc` is met: the settled ripple reads at most 0.011 dB at 10 MHz, 0.003 dB at 2 MHz and 0.044 dB at 20 MHz (`signoff sim benches/crossings.toml` runs of 2026-12-23, recorded in `doc/crossings.rst`).
 
 ### Simulating the logic
 
@@ -171,7 +171,7 @@ A 2 us run of the whole circuit in loop mode at ss_085C_1v62 was timed before th
 | 42 cells toggling, KLU solver | 79 |
 | the R-2R DAC and the 42-cell logic's netlist in Icarus through d_cosim | 72 |
 
-The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `agc_tone` benches therefore run the gate-level netlists of both the sequencer and the controller, with the kit's cell models, in Icarus through ngspice's d_cosim, and the logic's outputs reach the analog blocks through one kit buffer each as transistors (`synth/signalgain_logic.tcl` joins the two netlists under the RTL top without synthesising them again, `scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The sequencer's 21 cells alone had taken three fifths of the run: an 8 us `agc` run at tt_027C_1v80 took 125 CPU s with them as transistors and 50 CPU s with FAST and READY from sources (scratch runs on 2026-12-23), and the whole 55 us bench now takes about 430 s a corner against about 950 s, with the same code sequence at every corner and the same figures to 0.001 dB, 0.01 us and 0.1 mV. The `wake` bench runs the controller in Icarus and the sequencer's cells as transistors, and the `power` bench runs both as transistors, so their leakage and switching count in both power rows. The loop benches use ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth). Their half-step runs are recorded in the note on the loop's code sequence at half the step, in `doc/failures/`.
+The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `agc_tone` benches therefore run the gate-level netlists of both the sequencer and the controller, with the kit's cell models, in Icarus through ngspice's d_cosim, and the logic's outputs reach the analog blocks through one kit buffer each as transistors (`synth/signalgain_logic.tcl` joins the two netlists under the RTL top without synthesising them again, `scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The sequencer's 21 cells alone had taken three fifths of the run: an 8 us `agc` run at tt_027C_1v80 took 125 CPU s with them as transistors and 50 CPU s with FAST and READY from sources (scratch runs of the CI deck on 2026-12-23, core extracted), and the whole 55 us bench now takes about 430 s a corner against about 950 s (`signoff sim` runs of 2026-12-23, core extracted), with the same code sequence at every corner and the same figures to 0.001 dB, 0.01 us and 0.1 mV. The `wake` bench runs the controller in Icarus and the sequencer's cells as transistors, and the `power` bench runs both as transistors, so their leakage and switching count in both power rows. The loop benches use ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth). Their half-step runs are recorded in the note on the loop's code sequence at half the step, in `doc/failures/`.
 
 The `wake` bench now uses the same solver settings. With the controller in Icarus only the sequencer's cells are transistors there, and scratch runs at tt_027C_1v80 and ss_085C_1v62 on 2026-12-23 gave the same count sequence and release, and the settling error and final value to within 0.03 uV, in half the time (178 against 360 s a corner). At half its step at the four corners (note on the loop's code sequence at half the step) the settling error moved by at most 0.3 uV and the release by 0.02 ns. The `power` bench keeps reltol=1e-4, because at the default tolerance its count skipped from 6 to 15 (note on the power bench miscounting). It takes the power-down current from a second run that starts powered down, with CLK running, instead of waiting 20 us for the outputs' drift after an active run. The two agree to within the drift that is left after 40 us (note on the power bench miscounting), and the powered-down start reads 0.147 uA at tt_027C_1v80 where the old bench read 0.186 uA after 20 us of drift.
 
