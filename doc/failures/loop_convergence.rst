@@ -111,5 +111,7 @@ The figures agree within the 0.1 dB and 0.1 us that the loop's rows need, so
 the benches keep their step of 2 ns. The ``wake`` bench, at ngspice's default
 tolerance with KLU, was run the same way: at S/2 the settling error at 2 us
 moved by at most 0.3 uV, the final value by under 0.01 uV, the release by
-0.02 ns and the 10 MHz gain by 0.003 dB, at every corner.
+0.02 ns and the 10 MHz gain by 0.003 dB, at every corner. The ``power`` bench,
+which runs both logic blocks as transistors, gave the same count sequence and
+release at half its step (2.5 ns, tt_027C_1v80, VCTRL and loop mode).
 

@@ -173,7 +173,7 @@ A 2 us run of the whole circuit in loop mode at ss_085C_1v62 was timed before th
 
 The DAC is therefore the segmented R-2R ladder. The cost of the kit's cells as transistors grows with their number whether they toggle or not, so the controller as transistors would have made the 50 us `agc` bench take over an hour a corner. The `agc` and `agc_tone` benches therefore run the gate-level netlists of both the sequencer and the controller, with the kit's cell models, in Icarus through ngspice's d_cosim, and the logic's outputs reach the analog blocks through one kit buffer each as transistors (`synth/signalgain_logic.tcl` joins the two netlists under the RTL top without synthesising them again, `scripts/cosim_wrapper.py` writes the wrapper, and `make seq` writes the copy of the top that uses it). The sequencer's 21 cells alone had taken three fifths of the run: an 8 us `agc` run at tt_027C_1v80 took 125 CPU s with them as transistors and 50 CPU s with FAST and READY from sources (scratch runs of the CI deck on 2026-12-23, core extracted), and the whole 55 us bench now takes about 430 s a corner against about 950 s (`signoff sim` runs of 2026-12-23, core extracted), with the same code sequence at every corner and the same figures to 0.001 dB, 0.01 us and 0.1 mV. The `wake` bench runs the controller in Icarus and the sequencer's cells as transistors, and the `power` bench runs both as transistors, so their leakage and switching count in both power rows. The loop benches use ngspice's default tolerance and the KLU solver, which took a whole-circuit run with the detector active from about 40 to about 20 CPU seconds per simulated microsecond (the default tolerance halved it, and KLU saved about a further sixth). Their half-step runs are recorded in the note on the loop's code sequence at half the step, in `doc/failures/`.
 
-The `wake` bench now uses the same solver settings. With the controller in Icarus only the sequencer's cells are transistors there, and scratch runs at tt_027C_1v80 and ss_085C_1v62 on 2026-12-23 gave the same count sequence and release, and the settling error and final value to within 0.03 uV, in half the time (178 against 360 s a corner). At half its step at the four corners (note on the loop's code sequence at half the step) the settling error moved by at most 0.3 uV and the release by 0.02 ns. The `power` bench keeps reltol=1e-4, because at the default tolerance its count skipped from 6 to 15 (note on the power bench miscounting). It takes the power-down current from a second run that starts powered down, with CLK running, instead of waiting 20 us for the outputs' drift after an active run. The two agree to within the drift that is left after 40 us (note on the power bench miscounting), and the powered-down start reads 0.147 uA at tt_027C_1v80 where the old bench read 0.186 uA after 20 us of drift.
+The `wake` bench now uses the same solver settings. With the controller in Icarus only the sequencer's cells are transistors there, and scratch runs at tt_027C_1v80 and ss_085C_1v62 on 2026-12-23 gave the same count sequence and release, and the settling error and final value to within 0.03 uV, in half the time (178 against 360 s a corner). At half its step at the four corners (note on the loop's code sequence at half the step) the settling error moved by at most 0.3 uV and the release by 0.02 ns. The `power` bench keeps reltol=1e-4, because at the default tolerance its count skipped from 6 to 15 (note on the power bench miscounting). At half its step (2.5 ns, `signoff sim` at tt_027C_1v80 on 2026-12-23, core extracted) it gave the same count sequence and release in both modes, both active powers to 0.0001 mW and the power-down current to 0.3 %. It takes the power-down current from a second run that starts powered down, with CLK running, instead of waiting 20 us for the outputs' drift after an active run. The two agree to within the drift that is left after 40 us (note on the power bench miscounting), and the powered-down start reads 0.147 uA at tt_027C_1v80 where the old bench read 0.186 uA after 20 us of drift.
 
 ## Layout
 
