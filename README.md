@@ -223,7 +223,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23 took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 17 min 44 s, and `make test` took 1049 s of wall time and 101.2 CPU minutes (5969 s user and 102 s system, as `.ci/run` prints). The whole `.ci/run` took 101.4 CPU minutes. A first clean-clone run of the same circuits and benches, before `scripts/hd3.py` took the shared table reader, gave the same figures in 19 min 20 s and 110.6 CPU minutes. The largest savings are the loop benches with both logic netlists in Icarus (about 430 against 950 CPU seconds for an `agc` corner, section Simulating the logic), the `power` bench's power-down figure from a powered-down start, the `wake` bench at the default tolerance with KLU, and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 100 s). The longest benches are now `agc` (about 29 CPU minutes over the four corners), `agc_tone` (about 24), `wake` (15), `power` (13) and `agc_sweep` (10), from `signoff sim` runs of each bench on 2026-12-23. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows that `signoff/pending` lists failing, and the tables above come from that run.
+`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23 took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 18 min 27 s, and `make test` took 1090 s of wall time and 106.7 CPU minutes (6291 s user and 110 s system, as `.ci/run` prints). The whole `.ci/run` took 107.0 CPU minutes. Two earlier clean-clone runs of the same circuits, before the last changes to the logic testbench and `scripts/hd3.py`, gave the same figures in 19 min 20 s and 17 min 44 s (110.6 and 101.4 CPU minutes). The largest savings are the loop benches with both logic netlists in Icarus (about 430 against 950 CPU seconds for an `agc` corner, section Simulating the logic), the `power` bench's power-down figure from a powered-down start, the `wake` bench at the default tolerance with KLU, and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 101 s). The longest benches are now `agc` (about 29 CPU minutes over the four corners), `agc_tone` (about 24), `wake` (15), `power` (13) and `agc_sweep` (10), from `signoff sim` runs of each bench on 2026-12-23. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows that `signoff/pending` lists failing, and the tables above come from that run.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
