@@ -4,7 +4,9 @@ Signalgain gain against loop code
 
 * tight tolerances, as the flat region moves by micro-dB per code
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
+.param code_step=1
 .csparam vsupply={vdd}
+.csparam step={code_step}
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -48,7 +50,8 @@ let high = vsupply
 let code = 0
 let level = 0
 
-* step the code 0 to 255
+* step the code 0 to 255, or only its ends with code_step=255
+* A .csparam arrives a few ulp off, so each code is rounded to a whole number.
 * echo keeps six digits, so each gain is written relative to code 0
 while code <= 255
   let level = (code - 2 * floor(code / 2)) * high
@@ -81,7 +84,7 @@ while code <= 255
   if code = 255
     echo "gain_last_db = $&gain"
   end
-  let code = code + 1
+  let code = floor(code + step + 0.5)
 end
 .endc
 

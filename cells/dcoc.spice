@@ -22,10 +22,10 @@ XRFN FN AN VSS sky130_fd_pr__res_high_po w=0.35 l=7.9 $ Ri/50 less the switch
 
 * Tie each capacitor to the opposite output and drive INJP from GP, so that a
 * positive SENSP - SENSN raises the current sunk at INJP.
-XCP1 AP GN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCP2 AP GN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCN1 AN GP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-XCN2 AN GP sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+XCP1 AP GN sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=4 $ 5 pF in four units, as the kit draws at most 30 um a side, within 0.1% of one 50 um square
+XCP2 AP GN sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=4 $ 5 pF in four units, as the kit draws at most 30 um a side, within 0.1% of one 50 um square
+XCN1 AN GP sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=4 $ 5 pF in four units, as the kit draws at most 30 um a side, within 0.1% of one 50 um square
+XCN2 AN GP sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 m=4 $ 5 pF in four units, as the kit draws at most 30 um a side, within 0.1% of one 50 um square
 
 * capacitor reset in power-down
 XMSPN AP ENB GN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low leakage, no speed needed
@@ -43,6 +43,8 @@ XM3 X1 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 
 XM4 X2 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ long, low gm against the input pair
 XRL1 X1 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
 XRL2 X2 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
+XCLP GL X1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, bypasses XRL1 so GL follows X1 past the common-mode crossover
+XCLN GL X2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, bypasses XRL2 so GL follows X2 past the common-mode crossover
 
 * output stage
 XM5 GP X1 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 40 uA, 4x mirror of the load
@@ -53,8 +55,8 @@ XM8 GN DCM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 nf=16 ad=11.6 as=13.05 p
 * compensation
 XRZP X1 ZP sky130_fd_pr__res_generic_po w=1 l=59 $ 3 kohm, zero past the second pole
 XRZN X2 ZN sky130_fd_pr__res_generic_po w=1 l=59 $ 3 kohm, zero past the second pole
-XCCP ZP GP sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, about 11 MHz unity gain
-XCCN ZN GN sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, about 11 MHz unity gain
+XCCP ZP GP sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 m=4 $ 2 pF, about 11 MHz unity gain, in four units as XCP1, within 0.1% of one 32 um square
+XCCN ZN GN sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 m=4 $ 2 pF, about 11 MHz unity gain, in four units as XCP1, within 0.1% of one 32 um square
 
 * common-mode sense
 XRSP GP CM VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, light load on the outputs

@@ -9,7 +9,7 @@ XSEQ VDD VSS CLK EN FAST READY wake_seq
 XAGC VDD VSS CLK EN READY FAST AGC HOLD HIGH LOW GAIN_0_ GAIN_1_ GAIN_2_ GAIN_3_ GAIN_4_ GAIN_5_ GAIN_6_ GAIN_7_
 + CLEAR LOOP SETTLE agc_ctrl
 
-* estimated wire loads
+* logic pins' runs to the macro edge, drawn in the macro but not extracted, so estimated
 CWCLK CLK VSS 10f
 CWREADY READY VSS 10f
 CWAGC AGC VSS 10f

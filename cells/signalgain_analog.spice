@@ -18,22 +18,35 @@ XDET VDD VSS OUTP OUTN LOOP CLEAR HIGH LOW IBIAS agc_det
 * bias
 XBIAS VDD VSS IBIAS EN PBIAS bias_gen
 
-* estimated loads of the undrawn top-level routing
-* VP, VN, AP and AN keep only the run between the drawn blocks, since the
-* extracted vga_stage and post_amp carry their own wiring.
-CWINP INP VSS 20f
-CWINN INN VSS 20f
-CWVP VP VSS 10f
-CWVN VN VSS 10f
-CWAP AP VSS 10f
-CWAN AN VSS 10f
-CWOUTP OUTP VSS 40f
-CWOUTN OUTN VSS 40f
-CWVCTRL VCTRL VSS 20f
-CWVG VG VSS 20f
-CWIBIAS IBIAS VSS 60f
-CWPBIAS PBIAS VSS 20f
-CWEN EN VSS 15f
-CWFAST FAST VSS 15f
+* top-level routing, from the drawn top
+* Each value is the net's capacitance in the extracted top (signoff extract
+* signoff/signalgain_analog.toml signalgain_analog) less that of its blocks' own
+* extractions, with coupling to other nets lumped to VSS. LVS reads a copy without them.
+CWINP INP VSS 12.5f
+CWINN INN VSS 14.8f
+CWVP VP VSS 47.9f
+CWVN VN VSS 53.4f
+CWAP AP VSS 6.2f
+CWAN AN VSS 6.5f
+CWOUTP OUTP VSS 112.2f
+CWOUTN OUTN VSS 118.8f
+CWVCTRL VCTRL VSS 5.4f
+CWVG VG VSS 14.7f
+CWIBIAS IBIAS VSS 82.0f
+CWPBIAS PBIAS VSS 32.7f
+CWEN EN VSS 36.2f
+CWFAST FAST VSS 27.7f
+CWLOOP LOOP VSS 40.8f
+CWCLEAR CLEAR VSS 42.7f
+CWHIGH HIGH VSS 34.2f
+CWLOW LOW VSS 41.2f
+CWGAIN0 GAIN_0_ VSS 5.3f
+CWGAIN1 GAIN_1_ VSS 5.1f
+CWGAIN2 GAIN_2_ VSS 5.1f
+CWGAIN3 GAIN_3_ VSS 5.1f
+CWGAIN4 GAIN_4_ VSS 5.1f
+CWGAIN5 GAIN_5_ VSS 5.1f
+CWGAIN6 GAIN_6_ VSS 5.3f
+CWGAIN7 GAIN_7_ VSS 5.8f
 
 .ends signalgain_analog

@@ -7,6 +7,8 @@ and a review of the first whole circuit, which simulated it, added C1 to C5.
 A review of the signed-off circuit added C6 and C7, and a review of the gain
 loop's plan, by hand calculation, added A1 to A5, and a review of the landed
 gain loop, which simulated it at further corners and inputs, added C8 to C13.
+The layout findings L1 to L5 came from simulating every block and the analog
+top as extracted layout.
 Each finding below is kept with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. The covering runs are the
 benches of the sign-off configurations in ``signoff/``, which CI runs at every
@@ -319,4 +321,54 @@ note.
        0.25 dB of a trip. The ``wake`` bench at its default tolerance with KLU
        was run at half its step at the four corners too.
      - The note on the loop's code sequence at half the step
-
+   * - L1
+     - The common-mode loop of the offset OTA kept 37.1 to 52.0 degrees once
+       ``dcoc`` was extracted, against 68 to 76 degrees on the schematic. AP
+       coupled 12.1 fF onto GL, the first stage's 0.5 Mohm common-mode node.
+     - high
+     - XCLP and XCLN (0.2 pF) bridge the first stage's common-mode resistors,
+       the GL track runs beside VSS and the CM track between GP and GN (note
+       on the common-mode loop margin on the extracted offset OTA).
+     - Row ``cmfb_margin`` of bench ``stability``, with ``dcoc`` extracted
+   * - L2
+     - Both detector trips rose by about 0.3 dB on the extracted layout, and
+       three of 30 low-comparator samples fell outside 0.5 dB.
+     - medium
+     - The threshold string was retuned for the extracted coupling loss (note
+       on detector trips high on the extracted layout).
+     - Rows ``agc_trip_high``, ``agc_trip_low`` and their ``_mismatch`` rows
+       of bench ``agc_det``, and row ``det_trip_high`` of
+       ``signoff/agc_det.toml``
+   * - L3
+     - The DAC's least step fell from 3.17 to 2.85 mV at tt_027C_1v80 once
+       drawn, at the 32-code boundaries (about 0.1 LSB). The extracted
+       netlist names the 0.35 um resistors by their own model and has each
+       multi-finger switch as single-finger devices. Which of the two moves
+       the ladder's weights was not isolated.
+     - low
+     - None. The least step keeps 2.53 mV at ss_085C_1v62 against the 1.43 mV
+       that ``dac_step`` holds, and code 0 and code 255 stay inside their
+       rows.
+     - Row ``dac_step`` of ``signoff/gain_dac.toml`` and rows
+       ``dac_monotonic``, ``dac_code0`` and ``dac_code255``
+   * - L4
+     - In the first assembly the outputs ran to the detector on metal5 over
+       the offset loop's capacitor array, and the extracted top coupled
+       5.3 fF from OUTP to the opposite integrator input AN.
+     - low
+     - The outputs now pass above the array, and the coupling is 0.55 fF in
+       the extracted top.
+     - ``signoff extract signoff/signalgain_analog.toml signalgain_analog``
+       and the rows of ``signoff/signalgain_analog.toml``
+   * - L5
+     - In the channel below the blocks VN ran beside OUTP for about 170 um
+       (5.6 fF), and IBIAS beside OUTN.
+     - low
+     - Grounded metal3 lines run either side of the outputs along that run.
+       In the extracted top the outputs couple 0.8 to 5.1 fF to VP and VN,
+       the largest (OUTN to VP) where the outputs rise over the
+       post-amplifier, and 12 fF to IBIAS, almost all of it inside
+       ``out_buffer`` between its sinks' gate tracks and drains, equal on
+       both sides.
+     - The extracted top, and rows ``top_bandwidth`` and ``top_hd3`` of
+       ``signoff/signalgain_analog.toml``

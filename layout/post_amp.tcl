@@ -4,65 +4,7 @@ drc off
 cellname create post_amp
 load post_amp
 
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Place a kit device centred on (x, y)
-proc place {name device x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set bounds [box values]
-    set half_width [magic::i2u [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]]
-    set half_height [magic::i2u [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]]
-    move to [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
-    select clear
-}
-
-# Draw a substrate tap along a centre line
-proc tap {x1 y1 x2 y2 {metal 1}} {
-    box values [um [expr {$x1 - 0.085}]] [um [expr {$y1 - 0.085}]] \
-        [um [expr {$x2 + 0.085}]] [um [expr {$y2 + 0.085}]]
-    sky130::subconn_draw
-    if {$metal} {
-        sky130::mcon_draw
-    }
-}
-
-# Every via1 sits on a vertical metal1 and a horizontal metal2, and every via2
-# on a horizontal metal2, so each overlap is drawn in that one direction.
-proc via1 {x y width height} {
-    set half_width [expr {$width / 2}]
-    set half_height [expr {$height / 2}]
-    draw m1 [expr {$x - $half_width}] [expr {$y - $half_height - 0.03}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height + 0.03}]
-    draw m2 [expr {$x - $half_width - 0.03}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width + 0.03}] [expr {$y + $half_height}]
-    draw via1 [expr {$x - $half_width}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
-
-proc via2 {x y width height} {
-    set half_width [expr {$width / 2}]
-    set half_height [expr {$height / 2}]
-    draw m2 [expr {$x - $half_width - 0.045}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width + 0.045}] [expr {$y + $half_height}]
-    draw m3 [expr {$x - $half_width - 0.025}] [expr {$y - $half_height - 0.025}] \
-        [expr {$x + $half_width + 0.025}] [expr {$y + $half_height + 0.025}]
-    draw via2 [expr {$x - $half_width}] [expr {$y - $half_height}] \
-        [expr {$x + $half_width}] [expr {$y + $half_height}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name center $layer
-}
+source layout/draw.tcl
 
 # Set the floor plan
 set ring_x 17.6
@@ -237,8 +179,4 @@ port_label OUTP metal3 [expr {-$out_x - 0.3}] [expr {$tap_high_y - 2.3}] [expr {
 port_label OUTN metal3 [expr {$out_x - 0.3}] [expr {$tap_high_y - 2.3}] [expr {$out_x + 0.3}] [expr {$tap_high_y - 1.3}]
 port_label NBIAS metal1 -16.85 [expr {$tap_mid_y - 1.0}] -16.55 [expr {$tap_mid_y + 1.0}]
 
-# Write the GDS
-puts "post_amp: writing build/layout/post_amp.gds"
-select top cell
-gds write build/layout/post_amp.gds
-quit -noprompt
+write_block post_amp

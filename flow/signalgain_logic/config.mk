@@ -8,6 +8,7 @@ LOGIC_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 LOGIC_RTL := $(abspath $(LOGIC_FLOW)/../../rtl)
 export VERILOG_FILES = $(LOGIC_RTL)/signalgain_logic.sv $(LOGIC_RTL)/wake_seq.sv $(LOGIC_RTL)/agc_ctrl.sv
 export SDC_FILE = $(LOGIC_FLOW)/constraint.sdc
+export IO_CONSTRAINTS = $(LOGIC_FLOW)/io.tcl
 export SYNTH_HDL_FRONTEND = slang
 
 # Repair and time both corners

@@ -1,0 +1,5 @@
+* Small top
+
+.subckt small VDD A
++ Y
+.ends small
