@@ -8,6 +8,7 @@ SEQ := build/wake_seq
 LAYOUTS := vga_stage post_amp out_buffer dcoc bias_gen gain_dac agc_det
 LOGIC_FLOW := build/logic_flow
 LOGIC_GDS := $(LOGIC_FLOW)/seq_flow/results/sky130hd/signalgain_logic/base/6_final.gds
+EXTRACTED := $(LAYOUTS:%=build/extracted/%_merged.spice)
 MACRO := build/layout/signalgain_analog.gds build/layout/signalgain_analog_lvs.spice build/layout/signalgain.gds \
 	build/layout/signalgain.lef build/layout/signalgain.v
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,13 +75,19 @@ build/logic/signalgain_all_cosim.spice: cells/signalgain.spice build/logic/signa
 	mv $@.new $@
 
 # Draw the blocks and assemble the macro
-layout: $(LAYOUTS:%=build/layout/%.gds) $(MACRO)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(EXTRACTED) $(MACRO)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
+
+# Merge the fingers that each block's extraction lists one by one, for the whole circuit's benches
+build/extracted/%_merged.spice: build/layout/%.gds cells/%.spice signoff/%.toml scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --out $@
 
 # Place and route the logic for the macro
 $(LOGIC_GDS): rtl/signalgain_logic.sv rtl/wake_seq.sv rtl/agc_ctrl.sv $(wildcard flow/signalgain_logic/*) \
@@ -94,6 +101,7 @@ build/layout/ports.tcl: $(LAYOUTS:%=build/layout/%.gds) $(LOGIC_GDS) scripts/por
 
 build/layout/signalgain_analog.gds build/layout/signalgain.gds build/layout/signalgain.lef &: \
 		layout/signalgain.tcl layout/draw.tcl build/layout/ports.tcl $(LAYOUTS:%=build/layout/%.gds) $(LOGIC_GDS)
+	rm -f build/layout/signalgain_analog.gds build/layout/signalgain.gds build/layout/signalgain.lef
 	LOGIC_GDS=$(LOGIC_GDS) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/signalgain.log 2>&1 \
 		|| { tail -20 build/layout/signalgain.log; exit 1; }
 	test -s build/layout/signalgain.gds -a -s build/layout/signalgain.lef \

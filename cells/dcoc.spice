@@ -43,8 +43,6 @@ XM3 X1 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 
 XM4 X2 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ long, low gm against the input pair
 XRL1 X1 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
 XRL2 X2 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
-XCLP GL X1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, bypasses XRL1 so GL follows X1 past the common-mode crossover
-XCLN GL X2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, bypasses XRL2 so GL follows X2 past the common-mode crossover
 
 * output stage
 XM5 GP X1 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 40 uA, 4x mirror of the load

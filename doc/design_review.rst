@@ -326,10 +326,15 @@ note.
        ``dcoc`` was extracted, against 68 to 76 degrees on the schematic. AP
        coupled 12.1 fF onto GL, the first stage's 0.5 Mohm common-mode node.
      - high
-     - XCLP and XCLN (0.2 pF) bridge the first stage's common-mode resistors,
-       the GL track runs beside VSS and the CM track between GP and GN (note
-       on the common-mode loop margin on the extracted offset OTA).
-     - Row ``cmfb_margin`` of bench ``stability``, with ``dcoc`` extracted
+     - The GL tracks run beside VSS and between X1 and X2, and the CM track
+       between GP and GN. A first fix with capacitors across the first
+       stage's common-mode resistors made the fast settle ring (``settle``
+       44 to 81 mV) and was removed. ``settle`` is still missed at
+       ss_n40C_1v62 (13.6 mV) after three recorded attempts and stands in
+       ``signoff/pending`` (note on the common-mode loop margin on the
+       extracted offset OTA).
+     - Rows ``cmfb_margin`` of bench ``stability`` and ``settle`` and
+       ``wake_final`` of bench ``wake``, with ``dcoc`` extracted
    * - L2
      - Both detector trips rose by about 0.3 dB on the extracted layout, and
        three of 30 low-comparator samples fell outside 0.5 dB.

@@ -12,7 +12,9 @@ set bus_x 121.0
 set bus_pitch 1.4
 set pitch 0.66
 set ports {SENSP SENSN INJP INJN FAST EN IBIAS PBIAS}
-set nets [concat $ports {VSS VDD ENB FASTB AP AN FP FN GP GN CS X1 X2 GL DCM DDUM
+# Keep the ENB column between FASTB and AP, so that the end of the fast settle does
+# not kick the integrator input.
+set nets [concat $ports {VSS VDD FASTB ENB AP AN FP FN GP GN CS X1 X2 GL DCM DDUM
     ZP ZN CM CMG CT1 CT2 VREF SREF SP SN}]
 set index 0
 foreach net $nets {
@@ -57,7 +59,7 @@ proc mos {name device w l nf x y} {
 # A part is {name device w l nf gates stripes}, with one gate net or one a
 # finger, and one net a stripe; a number in the list is extra space.
 proc row {label y0 well parts} {
-    global left pitch
+    global left pitch gate_order
     set sd {}
     set gates {}
     set wmax 0
@@ -71,6 +73,10 @@ proc row {label y0 well parts} {
         foreach net $gate {
             if {[lsearch $gates $net] < 0} {lappend gates $net}
         }
+    }
+
+    if {[info exists gate_order($label)]} {
+        set gates $gate_order($label)
     }
 
     # Stack the source and drain tracks, the devices and the gate tracks, with the
@@ -165,12 +171,13 @@ set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # Place the enable inverters and the reset switches. Keep XMGL first, so the GL track
-# runs beside VSS and not beside AP, which coupled onto it and cut the common-mode margin.
+# runs beside VSS and not beside AP, which coupled onto it and cut the common-mode
+# margin, and XMFSN ahead of XMENN, so the ENB track lies between FASTB and AP.
 set y 2.0
 set y [row switches $y "" [list \
     [list XMGL $nfet 1 0.15 1 ENB {GL VSS}] \
-    [list XMENN $nfet 1 0.15 1 EN {ENB VSS}] \
     [list XMFSN $nfet 1 0.15 1 FAST {FASTB VSS}] \
+    [list XMENN $nfet 1 0.15 1 EN {ENB VSS}] \
     [list XMSPN $nfet 1 0.15 1 ENB {AP GN}] \
     [list XMSNN $nfet 1 0.15 1 ENB {AN GP}]]]
 
@@ -198,7 +205,10 @@ set y [row tails $y "" [list \
     [list XM19_20 $nfet 5 0.5 18 IBIAS [list CT2 {*}[times 2 VSS SP VSS SN VSS SN VSS SP] VSS CT1]] \
     [list DT2 $nfet 5 0.5 1 VSS {VSS VSS}]]]
 
-# Place the output sinks A B B A twice, then the load pair A B B A, each group between dummies
+# Place the output sinks A B B A twice, then the load pair A B B A, each group between dummies.
+# Run the GL track between X1 and X2, so that both couple to it alike: beside X2 alone
+# it took 19 fF more from X2 than from X1, and the fast settle rang.
+set gate_order(sinks) {VSS X1 GL X2}
 set y [row sinks $y "" [list \
     [list DS1 $nfet 5 2 1 VSS {VSS VSS}] \
     [list XM5_6 $nfet 5 2 16 [times 2 X1 X1 X2 X2 X2 X2 X1 X1] \
@@ -522,28 +532,6 @@ foreach net {ZP ZN GP CM GN} {
     track $net $track_at($net) $left
 }
 
-# Place the load capacitors under the sense pair, their tracks in the gap between
-set cl_y [expr {$y + 0.5 + $w_cs / 2.0 + 0.2}]
-cap_tracks [expr {$cl_y + $w_cs / 2.0 + 0.2}] 1 {X1 GL X2}
-set x $cs_x
-set start {}
-foreach {name flip bottom} {XCLP 1 X1 XCLN -1 X2} {
-    place $name $cap_mim $x $cl_y w $w_cs l $w_cs
-    if {$flip < 0} {
-        select cell $name
-        sideways
-        select clear
-    }
-    set top_offset [expr {-($w_cs / 2.0 + 0.535) + 0.9}]
-    set bottom_offset [expr {$w_cs / 2.0 + 0.93 - 1.1}]
-    plates $x $cl_y $flip 1 [expr {$w_cs / 2.0 + 0.2}] [list $top_offset GL] [list $bottom_offset $bottom]
-    dict lappend start GL [expr {$x + $flip * $top_offset}]
-    dict lappend start $bottom [expr {$x + $flip * $bottom_offset}]
-    set x [expr {$x + $w_cs + 1.86 + 2.0}]
-}
-foreach net {X1 GL X2} {
-    track $net $track_at($net) [tcl::mathfunc::min {*}[dict get $start $net]]
-}
 set y [expr {$track_at(GN) + 0.7}]
 
 # Place the integrating capacitors as P N over N P, the right column mirrored

@@ -12,9 +12,8 @@ SOURCES = {
     "model": "model against transistors",
     "seq_bench": "RTL and synthesised netlist, Icarus",
     "seq_flow": "routed layout, OpenROAD",
-    "agc_det": "transistors, agc_det alone, schematic",
-    "dac": "transistors, gain_dac alone, schematic",
 }
+ALONE = {"agc_det": "agc_det", "dac": "gain_dac"}
 COSIMULATED = {"agc": "controller in Icarus", "agc_tone": "controller in Icarus"}
 
 
@@ -56,6 +55,8 @@ def source(bench, status, extracted):
     if bench in SOURCES:
         return SOURCES[bench]
     netlist = "schematic" if "schematic" in status else "extracted"
+    if bench in ALONE:
+        return f"transistors, {ALONE[bench]} alone, {netlist}"
     text = f"transistors, {extracted} extracted, rest {netlist}" if extracted else f"transistors, {netlist}"
     if bench in COSIMULATED:
         text += f", {COSIMULATED[bench]}"

@@ -45,32 +45,42 @@ none.
 Fix
 ---
 
-The capacitors XCLP and XCLN, 0.2 pF each, now bridge XRL1 and XRL2, so GL
-follows X1 and X2 through them above its pole and its wiring no longer sets the
-loop's phase. They are the same 10 um unit as XCSP and XCSN and are placed
-under them, inside the old outline. They load X1 and X2 with 0.2 pF against the
-2 pF compensation, and the integrator's response moved by under 1 dB up to
-30 MHz.
-
 In the layout, XMGL is placed first in its row, so the GL track runs beside
-VSS. AP and AN now couple 0.55 fF and 0.53 fF to GL. The CM track was also
-moved between the GP and GN tracks, which gives 27.7 fF to GP and 28.8 fF to
-GN.
+VSS, and AP and AN couple 0.45 fF and 0.42 fF to GL. The CM track runs between
+the GP and GN tracks, and the GL gate track of the load pair runs between the
+X1 and X2 tracks of the output sinks. The ENB track and column lie between
+FASTB and AP, which had coupled 16.6 fF onto AP and kicked the integrator as
+the fast settle ended (0.48 fF now). With these changes the ``stability``
+bench read 59.0 to 69.0 degrees of common-mode margin, 82.4 to 83.4 degrees in
+fast settle and 89.9 degrees in the slow loop, over the four corners with
+every block extracted (``signoff sim`` of 2026-12-24).
 
-On the earlier extraction, leaving out the coupling from AP and AN alone gave
-56.5 degrees at ff_n40C_1v98, and adding two ideal 0.2 pF capacitors alone gave
-66.0 degrees. With both changes the ``stability`` bench read, with ``dcoc``
-extracted:
+Open
+----
 
-================  ============  ============  ============  ============
-Row               tt_027C_1v80  ss_085C_1v62  ss_n40C_1v62  ff_n40C_1v98
-================  ============  ============  ============  ============
-cmfb_margin       77.4 deg      81.4 deg      80.4 deg      74.1 deg
-loop_margin       89.9 deg      89.9 deg      89.9 deg      89.9 deg
-loop_margin_fast  82.8 deg      82.2 deg      82.9 deg      83.3 deg
-================  ============  ============  ============  ============
+The ``settle`` row is still missed at ss_n40C_1v62. Three attempts are
+recorded, each a ``signoff sim signoff/signalgain.toml wake`` run at the four
+corners of 2026-12-24 with every block extracted:
 
-On the schematic ``cmfb_margin`` reads 85.9 to 90.9 degrees. In the same
-``signoff sim`` runs of 2026-12-24 the high-pass corner read 20.7 to 28.2 kHz,
-the offset 5.28 mV at three sigma over 30 mismatch samples, the noise 2.63 to
-3.96 nV/rtHz and the least headroom 85.7 mV, all within their rows.
+1. XCLP and XCLN, 0.2 pF each, bridged XRL1 and XRL2, so that GL followed X1
+   and X2 above its pole. The common-mode margin rose to 74 to 81 degrees, but
+   the clean-clone CI run missed ``settle`` at every corner (44 to 81 mV
+   against 5 mV) and ``wake_final`` at ss_n40C_1v62 (-16.3 mV). The output
+   rang at about 1 MHz through the fast settle. Scratch runs of the first 4 us
+   of the ``wake`` deck at tt_027C_1v80, with parts of the extracted block's
+   wiring left out, traced the ringing to GL: it went with GL's own wiring left
+   out, not with its coupling to X1 and X2 balanced. With the bridge left out
+   the output was 2.2 mV off at release, at 0.4 pF each 17 mV, and at 0.8 pF
+   each 0.4 mV.
+2. The routing above without the bridge, which is the block as it stands:
+   ``settle`` reads 0.89 to 13.6 mV and misses only at ss_n40C_1v62, and
+   ``wake_final`` is met at every corner.
+3. The switch row's tracks stacked so that AP and AN lie only beside GN and GP
+   and the bus's supply columns between the switch controls and AP: 17.6 mV at
+   ss_n40C_1v62, and with GL beside GN the common-mode margin fell to 41.1
+   degrees at ff_n40C_1v98.
+
+At ss_n40C_1v62 the output still rings at about 1.3 MHz through the fast
+settle and is 19 mV off at release, and the slow loop takes the rest away by
+30 us. The 0.8 pF bridge, which settled the scratch run at tt_027C_1v80, needs
+room in the layout beside the sense capacitors and is the next step.

@@ -177,20 +177,69 @@ The `wake` bench now uses the same solver settings. With the controller in Icaru
 
 ## Layout
 
-`vga_stage` and `post_amp` are drawn by one Magic Tcl script each (`layout/`), which places the kit's own device generators and wires them with straight metal. In `vga_stage` the input pair and the steering pair are each split into four parts in two rows, placed ABBA over BAAB with a dummy at each end of every row, and the tail sits below them on the same centre line. The two 1 kohm loads are each two segments in series, interleaved as ABBA above the pairs. In `post_amp` the input pair is one eight-finger device wired ABBA with dummies at both ends, the tail sits below it, and the two loads are five segments each, interleaved. Every port is labelled on metal in the top cell. `make layout` writes the GDS into `build/layout/`, and no GDS or extraction output is committed.
+Every analog block is drawn by one Magic Tcl script in `layout/`, which places the kit's own device generators in rows and wires them with straight metal that the script writes. `layout/draw.tcl` holds the drawing steps that the scripts share. The matched devices are arranged as follows:
 
-Each drawn block has its own configuration of kind analog, with the kit's KLayout DRC deck and Magic's full rules, LVS by Magic and netgen, and one row on the extracted block at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. The figures below are from `signoff run signoff/vga_stage.toml` and `signoff run signoff/post_amp.toml` on 2026-12-22 on this revision.
+- `vga_stage`: the input pair and the steering pair are each split into four parts in two rows, placed ABBA over BAAB with a dummy at each end of every row, with the tail below them on the same centre line. The two 1 kohm loads are two segments each, interleaved ABBA above the pairs.
+- `post_amp`: the input pair is one eight-finger device wired ABBA with dummies at both ends, the tail below it, and the two loads five segments each, interleaved.
+- `out_buffer`: the followers in one row and the sinks in two rows below, each row mirrored about the centre line with a dummy at each end.
+- `dcoc`: the OTA's input pair common-centroid with dummies, its load and output pairs matched the same way, the integrator resistors interleaved segment by segment, and the four 5 pF integrating capacitors in one array, P and N halves interleaved (P N over N P). Their top plates are on AP and AN, the integrator inputs.
+- `bias_gen`: the reference diode beside its NMOS copy with a dummy at each end, and the PMOS diode in its own well row above.
+- `gain_dac`: the resistor units in the ladder's order in one array with a dummy at each end, each leg's switches below its tap, and the bit buffers in a row below them.
+- `agc_det`: each comparator's input pair placed dummy, AB, BA, dummy under its two coupling capacitors, and the two comparators mirrored about the block's centre line.
+
+Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with the kit's KLayout DRC deck and Magic's full rules, LVS by Magic and netgen, and one row on the extracted block, loaded by its next stage, at tt_027C_1v80, ss_085C_1v62 and ff_n40C_1v98. The figures below are from the clean-clone CI run of this revision on 2026-12-24 (`signoff run -j 2 signoff/BLOCK.toml`, extracted layout).
 
 | Block | Row | Limit | tt_027C_1v80 | ss_085C_1v62 | ff_n40C_1v98 | DRC | LVS | Area | Wiring |
 |---|---|---|---|---|---|---|---|---|---|
 | vga_stage | vga_gain, gain into the post_amp input at 0.2 V control, 1 MHz | at least 12.5 dB | 14.32 dB | 14.99 dB | 13.70 dB | clean | match | 3685 um2 (34.2 x 107.8 um) | 413 fF |
 | post_amp | post_gain, gain into the out_buffer input, 1 MHz | at least 10 dB | 12.05 dB | 12.76 dB | 11.37 dB | clean | match | 1494 um2 (35.9 x 41.7 um) | 174 fF |
+| out_buffer | buffer_bw, -3 dB bandwidth into 2 pF per side, driven by the post_amp | at least 320 MHz | 494.1 MHz | 417.9 MHz | 593.0 MHz | clean | match | 1280 um2 (42.8 x 29.9 um) | 158 fF |
+| dcoc | dcoc_gm, SENS to INJ transconductance at 10 kHz into the vga_stage outputs | at most 2.68 mS | 0.947 mS | 0.610 mS | 1.519 mS | clean | match | 61087 um2 (170.2 x 358.9 um) | 3807 fF |
+| bias_gen | bias_pmos_copy, current of the offset OTA's tail copy at PBIAS | 17 to 23 uA | 19.82 uA | 19.70 uA | 19.85 uA | clean | match | 302 um2 (15.3 x 19.8 um) | 37 fF |
+| gain_dac | dac_step, least rise between adjacent codes into the steering gates | at least 1.43 mV | 2.85 mV | 2.53 mV | 3.16 mV | clean | match | 5122 um2 (65.0 x 78.8 um) | 350 fF |
+| agc_det | det_trip_high, high trip against the nominal on the out_buffer's impedance | -0.5 to 0.5 dB | 0.006 dB | 0.067 dB | -0.014 dB | clean | match | 16704 um2 (128.0 x 130.5 um) | 712 fF |
+
+### The macro
+
+`layout/signalgain.tcl` places the drawn blocks and the logic's routed layout from the OpenROAD flow, joins them with straight metal that it writes, labels the pins and writes three views into `build/layout/`: `signalgain_analog.gds` (the analog top), `signalgain.gds` (the macro) and `signalgain.lef` (Magic's `lef write -hide`, so that everything but the pins is obstruction). `scripts/macro_views.py` then writes `build/layout/signalgain.v`, a Verilog view with the ports only, for a digital top, and fails if the LEF's pins differ from the ports of `cells/signalgain.spice`. `scripts/port_table.py` reads every block's port labels from its GDS for the top script.
+
+The macro is 542 x 432 um (0.234 mm2). The logic sits in the lower left corner with every pin on its right edge. Its pins run right on metal3 through a channel along the bottom edge and rise on metal4 to the pads of the DAC, the detector and the offset loop, which all face the channel. The gain stage, post-amplifier and output buffer are stacked on one centre line, and the differential nets between them are side by side and mirrored about it. The steering gate net VG runs on metal5 on the far side of the column from the outputs, and in the channel grounded metal3 lines run either side of the outputs, against VN and IBIAS. The outputs reach the detector above the offset loop's capacitor array rather than across it. VDD and VSS run on metal5 rails above the channel and along the top edge.
+
+| Pin | Layer | Edge | x (um) |
+|---|---|---|---|
+| INP, INN | metal4 | bottom | 174.6, 205.4 |
+| VCTRL | metal4 | bottom | 85.7 |
+| IBIAS | metal4 | bottom | 167.5 |
+| EN | metal4 | bottom | 162.0 |
+| CLK, READY, AGC, HOLD | metal4 | bottom | 71.5, 72.7, 73.9, 75.1 |
+| GAIN_7_ to GAIN_0_ | metal4 | bottom | 93.4, 103.6, 111.6, 117.2, 122.2, 127.2, 132.2, 137.2 |
+| OUTP, OUTN | metal4 | top | 187.5, 192.5 |
+| VDD | metal5 | the rail along the top edge, y 428.4 to 431.6 | labelled at the right edge |
+| VSS | metal5 | the rail above the channel, y 53.2 to 56.4 | labelled at the right edge |
+
+The analog top has its own configuration, `signoff/signalgain_analog.toml`, with DRC and LVS of the whole analog layout and rows on the extracted analog path at the three corners: maximum gain, bandwidth and HD3 as in the specification's rows, and the gain at loop codes 0 and 255. Its LVS compares the layout with the leaf schematics and the top without its typed wire loads. The wire loads in `cells/signalgain_analog.spice`, which the benches of the whole circuit simulate, are the extracted top's capacitance of each net less that of its blocks' own extractions.
+
+| Row | Limit | tt_027C_1v80 | ss_085C_1v62 | ff_n40C_1v98 |
+|---|---|---|---|---|
+| top_gain_max, gain at 0.2 V control, 1 MHz | at least 20 dB | 25.27 dB | 26.60 dB | 23.96 dB |
+| top_bandwidth, -3 dB bandwidth at maximum gain | at least 80 MHz | 303.9 MHz | 247.4 MHz | 374.8 MHz |
+| top_hd3, HD3 at 400 mVpp differential output, 10 MHz | at most -40 dBc | -52.77 dBc | -53.31 dBc | -50.92 dBc |
+| top_agc_code_gain_max, gain at loop code 0 | at least 20 dB | 25.27 dB | 26.59 dB | 23.96 dB |
+| top_agc_code_gain_min, gain at loop code 255 | at most -20 dB | -65.44 dB | -34.81 dB | -68.78 dB |
+
+The analog top is DRC clean and LVS matched, with 203472 um2 inside its outline and 6455 fF of extracted wiring, in the same CI run (`signoff run -j 2 signoff/signalgain_analog.toml`, extracted layout). Its code-gain rows run only codes 0 and 255 of the `agc_sweep` deck.
 
 The pictures were drawn from the GDS by `make plots` (`scripts/layout_plot.py`, with the kit's KLayout layer colours).
 
-| vga_stage | post_amp |
-|---|---|
-| ![vga_stage layout](doc/images/layout_vga_stage.png) | ![post_amp layout](doc/images/layout_post_amp.png) |
+| vga_stage | post_amp | out_buffer | bias_gen |
+|---|---|---|---|
+| ![vga_stage layout](doc/images/layout_vga_stage.png) | ![post_amp layout](doc/images/layout_post_amp.png) | ![out_buffer layout](doc/images/layout_out_buffer.png) | ![bias_gen layout](doc/images/layout_bias_gen.png) |
+
+| dcoc | gain_dac | agc_det |
+|---|---|---|
+| ![dcoc layout](doc/images/layout_dcoc.png) | ![gain_dac layout](doc/images/layout_gain_dac.png) | ![agc_det layout](doc/images/layout_agc_det.png) |
+
+![signalgain macro layout](doc/images/layout_signalgain.png)
 
 ## Ports
 
@@ -206,7 +255,7 @@ The pictures were drawn from the GDS by `make plots` (`scripts/layout_plot.py`, 
 | READY | out | high once the offset loop is released, after two synchroniser edges and 15 counted edges of CLK, so 1.6 to 1.7 us after EN rises depending on its phase against CLK |
 | AGC | in | mode select, latched when EN rises and held until EN falls: high for loop mode, low for VCTRL mode |
 | HOLD | in | high freezes the loop's gain code, for example during a received burst; taken through one synchroniser flip-flop |
-| GAIN[7:0] | out | the loop's gain code, 0 at maximum gain; 0 while EN is low, in VCTRL mode and until READY rises |
+| GAIN_7_ to GAIN_0_ | out | the loop's gain code (GAIN[7:0] of the logic), 0 at maximum gain; 0 while EN is low, in VCTRL mode and until READY rises |
 
 The common-mode figures come from the `headroom` bench in the sign-off run above (vga_stage and post_amp extracted, the rest schematic). In that run READY rose 1.638 us after EN at every corner in the `wake` bench, and 1.651 us after EN in the `power` bench, whose EN edge comes 13 ns earlier against CLK. The convergence run in the note on flip-flops losing state gave the same count and release at half the time step at every corner.
 
@@ -214,7 +263,7 @@ The source must hold INP and INN at their DC level, without signal, from the ris
 
 ## Using the project
 
-You need ngspice, Yosys with `read_slang`, Magic with the SKY130 technology files, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+You need ngspice, Yosys with `read_slang`, Magic with the SKY130 technology files, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Python 3 with NumPy, pytest, Matplotlib and KLayout's Python module, and `signoff`, the project's sign-off command, which is installed on the project's machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 Set up the Python packages, then run the whole circuit at the typical corner:
 
@@ -223,7 +272,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws the core blocks and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23 took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 18 min 27 s, and `make test` took 1090 s of wall time and 106.7 CPU minutes (6291 s user and 110 s system, as `.ci/run` prints). The whole `.ci/run` took 107.0 CPU minutes. Two earlier clean-clone runs of the same circuits, before the last changes to the logic testbench and `scripts/hd3.py`, gave the same figures in 19 min 20 s and 17 min 44 s (110.6 and 101.4 CPU minutes). The largest savings are the loop benches with both logic netlists in Icarus (about 430 against 950 CPU seconds for an `agc` corner, section Simulating the logic), the `power` bench's power-down figure from a powered-down start, the `wake` bench at the default tolerance with KLU, and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 101 s). The longest benches are now `agc` (about 29 CPU minutes over the four corners), `agc_tone` (about 24), `wake` (15), `power` (13) and `agc_sweep` (10), from `signoff sim` runs of each bench on 2026-12-23. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows that `signoff/pending` lists failing, and the tables above come from that run.
+`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23 took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 18 min 27 s, and `make test` took 1090 s of wall time and 106.7 CPU minutes (6291 s user and 110 s system, as `.ci/run` prints). The whole `.ci/run` took 107.0 CPU minutes. Two earlier clean-clone runs of the same circuits, before the last changes to the logic testbench and `scripts/hd3.py`, gave the same figures in 19 min 20 s and 17 min 44 s (110.6 and 101.4 CPU minutes). The largest savings are the loop benches with both logic netlists in Icarus (about 430 against 950 CPU seconds for an `agc` corner, section Simulating the logic), the `power` bench's power-down figure from a powered-down start, the `wake` bench at the default tolerance with KLU, and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 101 s). The longest benches are now `agc` (about 29 CPU minutes over the four corners), `agc_tone` (about 24), `wake` (15), `power` (13) and `agc_sweep` (10), from `signoff sim` runs of each bench on 2026-12-23. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows that `signoff/pending` lists failing, and the tables above come from that run.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
@@ -232,12 +281,12 @@ Four targets are kept out of CI. `make crossings` runs the shortest bench of eac
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the two levels above them (`signalgain_analog`, `signalgain`) |
-| `layout/` | the Magic Tcl scripts that draw `vga_stage` and `post_amp` |
+| `layout/` | the Magic Tcl scripts that draw each analog block and assemble the macro, and the drawing steps that they share |
 | `rtl/`, `synth/` | the wake-up sequencer, the gain controller, their wrapper for the flow, and their Yosys scripts |
-| `flow/` | the OpenROAD flow configuration and constraints of the whole logic |
+| `flow/` | the OpenROAD flow configuration, constraints and pin sides of the whole logic |
 | `benches/` | the ngspice testbenches that the sign-off configurations run, the logic's testbenches and reference models, and the crossing configuration |
 | `model/` | the Python model, the block simulations that give its parameters, the bench that compares it with the transistors, and the long records |
-| `scripts/` | the HD3, sweep, loop, headroom and noise-group measurements, the logic's bench and flow commands, the netlist converter and the d_cosim wrapper, the results and datasheet tables, and the pictures |
+| `scripts/` | the HD3, sweep, loop, headroom and noise-group measurements, the logic's bench and flow commands, the netlist converter and the d_cosim wrapper, the macro's port table and Verilog view, the results and datasheet tables, and the pictures |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
 | `tests/` | unit tests of the scripts and the model with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review table, the crossing runs, the model records, notes on each design failure and the pictures |
