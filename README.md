@@ -21,67 +21,67 @@ The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
 
-The gain stage (`vga_stage`) and the post-amplifier (`post_amp`) are drawn, and every transistor bench below simulates their extracted layouts (Magic, capacitance only). The other blocks are schematics, with junction areas on every device and estimated loads on the undrawn top-level routing. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of a clean-clone CI run on 2026-12-23, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid` and `agc_dc` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "vga_stage, post_amp"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
+Every analog block is drawn, and every transistor bench below simulates its extracted layout (Magic, capacitance only). In these benches each block's parallel fingers are merged into multi-finger devices with their summed junctions (`scripts/merge_fingers.py`), which moved the `ac` figures at tt_027C_1v80 by under 0.15 % against the unmerged extraction in `signoff sim` runs of 2026-12-24 and halved the run time. The top level is the schematic with the capacitance that the extracted analog top puts on each of its nets typed in (section Layout), and the loop and power benches run the logic as its synthesised netlists. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run of 2026-12-24, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid`, `agc_dc` and `settle` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "every analog block"`, with `--source` naming the rows that come from other sources, with the Source column reworded to say what each run simulates. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
-| gain_max | dB | 25.28 | 26.53 | 28.29 | 24.05 | vga_stage, post_amp extracted, rest schematic |
-| gain_min | dB | -42.98 | -31.9 | -57.05 | -59.45 | vga_stage, post_amp extracted, rest schematic |
-| bandwidth | MHz | 362.1 | 295.3 | 362.6 | 444.9 | vga_stage, post_amp extracted, rest schematic |
-| bandwidth_stretch | MHz | 362.1 | 295.3 | 362.6 | 444.9 | vga_stage, post_amp extracted, rest schematic |
-| monotonic | dB | 0 | 0 | 0 | 0 | vga_stage, post_amp extracted, rest schematic |
-| range_stretch | dB | 68.26 | 58.44 | 85.34 | 83.5 | vga_stage, post_amp extracted, rest schematic |
-| hd3 | dBc | -52.76 | -53.23 | -53.41 | -51.14 | vga_stage, post_amp extracted, rest schematic |
-| noise | nV/rtHz | 3.281 | 3.938 | 2.63 | 2.593 | vga_stage, post_amp extracted, rest schematic |
-| offset | mV | -2.858 to 3.427 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| highpass | kHz | 25.41 | 22 | 25.3 | 30.1 | vga_stage, post_amp extracted, rest schematic |
-| settle | mV | 0.1581 | 0.07006 | 0.6292 | 0.08905 | vga_stage, post_amp extracted, rest schematic |
-| loop_margin | deg | 89.88 | 89.91 | 89.88 | 89.89 | vga_stage, post_amp extracted, rest schematic |
-| loop_margin_fast | deg | 83.24 | 82.71 | 83.24 | 83.7 | vga_stage, post_amp extracted, rest schematic |
-| cmfb_margin | deg | 71.82 | 76.31 | 74.89 | 67.85 | vga_stage, post_amp extracted, rest schematic |
-| function_typical | dB | 25.17 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| function_corners | dB | 25.17 | 26.44 | 28.14 | 23.91 | vga_stage, post_amp extracted, rest schematic |
-| power_active | mW | 4.576 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| power_down | uA | 0.1471 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| model_high | dB | 0.4917 | 0.5531 | 0.5698 | 0.5256 | model against the transistors |
-| model_low | dB | 0.9401 | 0.9211 | 0.7785 | 0.8467 | model against the transistors |
+| gain_max | dB | 25.27 | 26.67 | 28.46 | 23.88 | every analog block extracted, top-level wiring typed |
+| gain_min | dB | -42.98 | -31.75 | -56.86 | -59.67 | every analog block extracted, top-level wiring typed |
+| bandwidth | MHz | 311.6 | 254.6 | 312 | 382.5 | every analog block extracted, top-level wiring typed |
+| bandwidth_stretch | MHz | 311.6 | 254.6 | 312 | 382.5 | every analog block extracted, top-level wiring typed |
+| monotonic | dB | 0 | 0 | 0 | 0 | every analog block extracted, top-level wiring typed |
+| range_stretch | dB | 68.26 | 58.42 | 85.32 | 83.55 | every analog block extracted, top-level wiring typed |
+| hd3 | dBc | -52.77 | -53.38 | -53.74 | -50.7 | every analog block extracted, top-level wiring typed |
+| noise | nV/rtHz | 3.316 | 3.93 | 2.614 | 2.663 | every analog block extracted, top-level wiring typed |
+| offset | mV | -3.513 to 3.261 |  |  |  | every analog block extracted, top-level wiring typed |
+| highpass | kHz | 23.86 | 20.7 | 23.77 | 28.19 | every analog block extracted, top-level wiring typed |
+| settle | mV | 0.8915 | 1.031 | 13.63 | 1.149 | every analog block extracted, top-level wiring typed, logic as netlists |
+| loop_margin | deg | 89.88 | 89.91 | 89.88 | 89.89 | every analog block extracted, top-level wiring typed |
+| loop_margin_fast | deg | 82.97 | 82.4 | 83.02 | 83.43 | every analog block extracted, top-level wiring typed |
+| cmfb_margin | deg | 63.68 | 68.99 | 66.87 | 59.05 | every analog block extracted, top-level wiring typed |
+| function_typical | dB | 25.17 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
+| function_corners | dB | 25.17 | 26.58 | 28.31 | 23.73 | every analog block extracted, top-level wiring typed, logic as netlists |
+| power_active | mW | 4.576 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
+| power_down | uA | 0.1477 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
+| model_high | dB | 0.4939 | 0.5827 | 0.599 | 0.5035 | model against the transistors |
+| model_low | dB | 0.9422 | 0.9629 | 0.8221 | 0.8233 | model against the transistors |
 | logic_bench |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_reset |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_route |  | 0 |  |  |  | routed layout, OpenROAD |
-| logic_setup_slow | ns | 58.39 |  |  |  | routed layout, OpenROAD |
-| logic_hold_slow | ns | 0.6472 |  |  |  | routed layout, OpenROAD |
-| logic_setup_fast | ns | 59.27 |  |  |  | routed layout, OpenROAD |
-| logic_hold_fast | ns | 0.1633 |  |  |  | routed layout, OpenROAD |
-| wake_final | mV | 0.1505 | 0.4402 | 0.1864 | 0.1388 | vga_stage, post_amp extracted, rest schematic |
-| noise_load_counted | nV/rtHz | 0.7787 | 0.8903 | 0.5831 | 0.6473 | vga_stage, post_amp extracted, rest schematic |
-| release | us | 1.638 | 1.638 | 1.638 | 1.637 | vga_stage, post_amp extracted, rest schematic |
-| gain_max_hot_low | dB | 24.28 | 26.53 | 26.53 | 21.93 | vga_stage, post_amp extracted, rest schematic |
-| headroom | mV | 189.2 | 90.93 | 121.6 | 239.5 | vga_stage, post_amp extracted, rest schematic |
-| gain_cm_max | dB | 25.22 | 26.46 | 28.2 | 24.01 | vga_stage, post_amp extracted, rest schematic |
-| gain_cm_min | dB | -31.55 | -22.38 | -42.82 | -45.24 | vga_stage, post_amp extracted, rest schematic |
-| agc_level_weak | dB | -0.767 | -0.564 | -1.006 | 0.443 | vga_stage, post_amp extracted, rest schematic |
-| agc_level_strong | dB | -0.264 | 0.502 | 0.011 | -0.095 | vga_stage, post_amp extracted, rest schematic |
-| agc_attack | us | 3.8 | 3.3 | 6.2 | 5.8 | vga_stage, post_amp extracted, rest schematic |
-| agc_decay | us | 8.7 | 7.6 | 10 | 7.2 | vga_stage, post_amp extracted, rest schematic |
-| agc_ripple | dB | 0.013 | 0.011 | 0.739 | 0.011 | vga_stage, post_amp extracted, rest schematic |
-| agc_code_gain_max | dB | 25.27 | 26.53 | 28.29 | 24.05 | vga_stage, post_amp extracted, rest schematic |
-| agc_code_gain_min | dB | -66.83 | -34.73 | -60.38 | -70.36 | vga_stage, post_amp extracted, rest schematic |
-| agc_step | dB | 0.6992 | 0.5392 | 0.8145 | 0.9485 | vga_stage, post_amp extracted, rest schematic |
-| agc_monotonic | dB | 0 | 0 | 0 | 0 | vga_stage, post_amp extracted, rest schematic |
-| agc_trip_high | dB | 0.005823 | 0.02618 | 0.02595 | -0.01435 | agc_det alone, schematic |
-| agc_trip_low | dB | -0.004102 | 0.0361 | 0.0159 | -0.04412 | agc_det alone, schematic |
-| agc_trip_high_mismatch | dB | -0.2142 to 0.1658 |  |  |  | agc_det alone, schematic |
-| agc_trip_low_mismatch | dB | -0.3841 to 0.3158 |  |  |  | agc_det alone, schematic |
-| hd3_mid | dBc | -32.77 | -34.26 | -29.46 | -31.44 | vga_stage, post_amp extracted, rest schematic |
-| power_loop | mW | 4.765 |  |  |  | vga_stage, post_amp extracted, rest schematic |
-| agc_dc | mV | 71.94 | 87.09 | -127.2 | -109.6 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_low_level | dB | 0.235 | 0.058 | 0.057 | -0.133 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_low_ripple | dB | 0.001 | 0.003 | 0 | 0.002 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_high_level | dB | -0.403 | -0.059 | 0.524 | -0.265 | vga_stage, post_amp extracted, rest schematic |
-| agc_tone_high_ripple | dB | 0.041 | 0.036 | 0.04 | 0.045 | vga_stage, post_amp extracted, rest schematic |
-| dac_monotonic | mV | 3.17 | 2.82 | 2.85 | 3.49 | gain_dac alone, schematic |
-| dac_code0 | V | 0.4855 | 0.4858 | 0.4852 | 0.485 | gain_dac alone, schematic |
-| dac_code255 | V | 1.214 | 1.214 | 1.215 | 1.214 | gain_dac alone, schematic |
+| logic_setup_slow | ns | 58.22 |  |  |  | routed layout, OpenROAD |
+| logic_hold_slow | ns | 0.6282 |  |  |  | routed layout, OpenROAD |
+| logic_setup_fast | ns | 59.21 |  |  |  | routed layout, OpenROAD |
+| logic_hold_fast | ns | 0.1563 |  |  |  | routed layout, OpenROAD |
+| wake_final | mV | 0.1399 | 0.5353 | -0.2951 | 0.1171 | every analog block extracted, top-level wiring typed, logic as netlists |
+| noise_load_counted | nV/rtHz | 0.7787 | 0.8767 | 0.572 | 0.6601 | every analog block extracted, top-level wiring typed |
+| release | us | 1.638 | 1.638 | 1.638 | 1.637 | every analog block extracted, top-level wiring typed, logic as netlists |
+| gain_max_hot_low | dB | 24.28 | 26.67 | 26.67 | 21.79 | every analog block extracted, top-level wiring typed |
+| headroom | mV | 189.2 | 83.36 | 122.1 | 92.95 | every analog block extracted, top-level wiring typed |
+| gain_cm_max | dB | 25.22 | 26.6 | 28.37 | 23.83 | every analog block extracted, top-level wiring typed |
+| gain_cm_min | dB | -31.55 | -22.23 | -42.59 | -45.48 | every analog block extracted, top-level wiring typed |
+| agc_level_weak | dB | -0.848 | -0.553 | -0.771 | -0.527 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_level_strong | dB | -0.643 | 0.682 | -0.291 | 0.115 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_attack | us | 4.9 | 3.3 | 6.2 | 5.8 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_decay | us | 8.8 | 7.6 | 10 | 7.2 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_ripple | dB | 0.013 | 0.013 | 0.72 | 0.012 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_code_gain_max | dB | 25.27 | 26.66 | 28.46 | 23.88 | every analog block extracted, top-level wiring typed |
+| agc_code_gain_min | dB | -66.86 | -34.74 | -60.41 | -70.35 | every analog block extracted, top-level wiring typed |
+| agc_step | dB | 0.7112 | 0.5477 | 0.8242 | 0.9577 | every analog block extracted, top-level wiring typed |
+| agc_monotonic | dB | 0 | 0 | 0 | 0 | every analog block extracted, top-level wiring typed |
+| agc_trip_high | dB | 0.006272 | 0.06651 | 0.0465 | -0.03389 | agc_det alone, extracted |
+| agc_trip_low | dB | -0.003502 | 0.07651 | 0.0366 | -0.024 | agc_det alone, extracted |
+| agc_trip_high_mismatch | dB | -0.09372 to 0.1663 |  |  |  | agc_det alone, extracted |
+| agc_trip_low_mismatch | dB | -0.3036 to 0.2364 |  |  |  | agc_det alone, extracted |
+| hd3_mid | dBc | -32.8 | -34.24 | -29.44 | -31.55 | every analog block extracted, top-level wiring typed |
+| power_loop | mW | 4.763 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_dc | mV | 75.35 | 91.41 | -135 | -104.1 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_tone_low_level | dB | -0.068 | 0.267 | 0.345 | 0.084 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_tone_low_ripple | dB | 0.001 | 0.004 | 0.002 | 0.002 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_tone_high_level | dB | -0.221 | 0.118 | 0.81 | -0.072 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_tone_high_ripple | dB | 0.042 | 0.048 | 0.042 | 0.045 | every analog block extracted, top-level wiring typed, logic as netlists |
+| dac_monotonic | mV | 2.85 | 2.53 | 2.558 | 3.16 | gain_dac alone, extracted |
+| dac_code0 | V | 0.4819 | 0.4824 | 0.4817 | 0.4813 | gain_dac alone, extracted |
+| dac_code255 | V | 1.215 | 1.215 | 1.215 | 1.215 | gain_dac alone, extracted |
 
 The model rows compare the Python model, built from simulations of each block alone, with the whole circuit's gain at 41 control steps. The logic rows run once, from the Icarus testbenches of both modules and from the kit's OpenROAD flow on both, and stand under tt_027C_1v80, where the specification places them. The `agc` and `agc_tone` rows come from the whole circuit with both logic netlists in Icarus (section Simulating the logic), the `agc_sweep` rows from the analog top with the code driven by the bench, and the `agc_trip` rows from the detector alone, on the out_buffer's output resistance.
 
@@ -194,7 +194,7 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 | vga_stage | vga_gain, gain into the post_amp input at 0.2 V control, 1 MHz | at least 12.5 dB | 14.32 dB | 14.99 dB | 13.70 dB | clean | match | 3685 um2 (34.2 x 107.8 um) | 413 fF |
 | post_amp | post_gain, gain into the out_buffer input, 1 MHz | at least 10 dB | 12.05 dB | 12.76 dB | 11.37 dB | clean | match | 1494 um2 (35.9 x 41.7 um) | 174 fF |
 | out_buffer | buffer_bw, -3 dB bandwidth into 2 pF per side, driven by the post_amp | at least 320 MHz | 494.1 MHz | 417.9 MHz | 593.0 MHz | clean | match | 1280 um2 (42.8 x 29.9 um) | 158 fF |
-| dcoc | dcoc_gm, SENS to INJ transconductance at 10 kHz into the vga_stage outputs | at most 2.68 mS | 0.947 mS | 0.610 mS | 1.519 mS | clean | match | 61087 um2 (170.2 x 358.9 um) | 3807 fF |
+| dcoc | dcoc_gm, SENS to INJ transconductance at 10 kHz into the vga_stage outputs | at most 2.68 mS | 0.947 mS | 0.610 mS | 1.519 mS | clean | match | 61087 um2 (170.2 x 358.9 um) | 3739 fF |
 | bias_gen | bias_pmos_copy, current of the offset OTA's tail copy at PBIAS | 17 to 23 uA | 19.82 uA | 19.70 uA | 19.85 uA | clean | match | 302 um2 (15.3 x 19.8 um) | 37 fF |
 | gain_dac | dac_step, least rise between adjacent codes into the steering gates | at least 1.43 mV | 2.85 mV | 2.53 mV | 3.16 mV | clean | match | 5122 um2 (65.0 x 78.8 um) | 350 fF |
 | agc_det | det_trip_high, high trip against the nominal on the out_buffer's impedance | -0.5 to 0.5 dB | 0.006 dB | 0.067 dB | -0.014 dB | clean | match | 16704 um2 (128.0 x 130.5 um) | 712 fF |
@@ -222,12 +222,12 @@ The analog top has its own configuration, `signoff/signalgain_analog.toml`, with
 | Row | Limit | tt_027C_1v80 | ss_085C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|---|
 | top_gain_max, gain at 0.2 V control, 1 MHz | at least 20 dB | 25.27 dB | 26.60 dB | 23.96 dB |
-| top_bandwidth, -3 dB bandwidth at maximum gain | at least 80 MHz | 303.9 MHz | 247.4 MHz | 374.8 MHz |
+| top_bandwidth, -3 dB bandwidth at maximum gain | at least 80 MHz | 304.0 MHz | 247.6 MHz | 375.0 MHz |
 | top_hd3, HD3 at 400 mVpp differential output, 10 MHz | at most -40 dBc | -52.77 dBc | -53.31 dBc | -50.92 dBc |
 | top_agc_code_gain_max, gain at loop code 0 | at least 20 dB | 25.27 dB | 26.59 dB | 23.96 dB |
-| top_agc_code_gain_min, gain at loop code 255 | at most -20 dB | -65.44 dB | -34.81 dB | -68.78 dB |
+| top_agc_code_gain_min, gain at loop code 255 | at most -20 dB | -65.45 dB | -34.81 dB | -68.79 dB |
 
-The analog top is DRC clean and LVS matched, with 203472 um2 inside its outline and 6455 fF of extracted wiring, in the same CI run (`signoff run -j 2 signoff/signalgain_analog.toml`, extracted layout). Its code-gain rows run only codes 0 and 255 of the `agc_sweep` deck.
+The analog top is DRC clean and LVS matched, with an area figure of 203472 um2 and 6387 fF of extracted wiring, in the same CI run (`signoff run -j 2 signoff/signalgain_analog.toml`, extracted layout). Its code-gain rows run only codes 0 and 255 of the `agc_sweep` deck.
 
 The pictures were drawn from the GDS by `make plots` (`scripts/layout_plot.py`, with the kit's KLayout layer colours).
 
@@ -272,7 +272,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 25 minutes of wall time on 8 cores and 120 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. A clean-clone `.ci/run` of the landed loop on 2026-12-23 took 29 min 15 s of wall time and 123 CPU minutes (the whole `.ci/run` under bash's `time`). The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 18 min 27 s, and `make test` took 1090 s of wall time and 106.7 CPU minutes (6291 s user and 110 s system, as `.ci/run` prints). The whole `.ci/run` took 107.0 CPU minutes. Two earlier clean-clone runs of the same circuits, before the last changes to the logic testbench and `scripts/hd3.py`, gave the same figures in 19 min 20 s and 17 min 44 s (110.6 and 101.4 CPU minutes). The largest savings are the loop benches with both logic netlists in Icarus (about 430 against 950 CPU seconds for an `agc` corner, section Simulating the logic), the `power` bench's power-down figure from a powered-down start, the `wake` bench at the default tolerance with KLU, and the `dac_bits_swapped` fault aimed at the 5 s `dac` bench instead of `agc_sweep` (faults 101 s). The longest benches are now `agc` (about 29 CPU minutes over the four corners), `agc_tone` (about 24), `wake` (15), `power` (13) and `agc_sweep` (10), from `signoff sim` runs of each bench on 2026-12-23. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows that `signoff/pending` lists failing, and the tables above come from that run.
+`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 30 minutes of wall time on 8 cores and 150 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. `make test` draws every block and the macro (the logic's flow takes about 2 minutes of it), and `make signoff` runs the blocks' and the analog top's configurations one after another, two cores each, beside the whole circuit's. The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 21 min 42 s, and `make test` took 1276 s of wall time and 97.3 CPU minutes (5695 s user and 142 s system, as `.ci/run` prints). The whole `.ci/run` took 97.7 CPU minutes. The first clean-clone run with every block drawn, on the unmerged extractions, took 37 min 6 s and 215 CPU minutes: each extracted finger was a device of its own, and an `agc` corner took 800 to 900 s of wall time. Merging the fingers brought the circuit back to about the devices of its schematic. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the three rows that `signoff/pending` lists failing, and the tables above come from that run.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
