@@ -345,8 +345,9 @@ note.
        of bench ``agc_det``, and row ``det_trip_high`` of
        ``signoff/agc_det.toml``
    * - L3
-     - The DAC's least step fell from 3.17 to 2.85 mV at tt_027C_1v80 once
-       drawn, at the 32-code boundaries (about 0.1 LSB). The extracted
+     - The DAC's least step fell from 3.17 mV on the schematic to 2.85 mV on
+       the extracted layout at tt_027C_1v80, at the 32-code boundaries (about
+       0.1 LSB), in ``signoff run signoff/gain_dac.toml`` of 2026-12-24. The extracted
        netlist names the 0.35 um resistors by their own model and has each
        multi-finger switch as single-finger devices. Which of the two moves
        the ladder's weights was not isolated.
@@ -359,15 +360,17 @@ note.
    * - L4
      - In the first assembly the outputs ran to the detector on metal5 over
        the offset loop's capacitor array, and the extracted top coupled
-       5.3 fF from OUTP to the opposite integrator input AN.
+       5.3 fF from OUTP to the opposite integrator input AN (``signoff
+       extract signoff/signalgain_analog.toml signalgain_analog`` of
+       2026-12-24).
      - low
      - The outputs now pass above the array, and the coupling is 0.55 fF in
-       the extracted top.
+       the same extraction of the revised top.
      - ``signoff extract signoff/signalgain_analog.toml signalgain_analog``
        and the rows of ``signoff/signalgain_analog.toml``
    * - L5
      - In the channel below the blocks VN ran beside OUTP for about 170 um
-       (5.6 fF), and IBIAS beside OUTN.
+       (5.6 fF), and IBIAS beside OUTN, in the same first extraction.
      - low
      - Grounded metal3 lines run either side of the outputs along that run.
        In the extracted top the outputs couple 0.8 to 5.1 fF to VP and VN,

@@ -51,13 +51,14 @@ def read_rows(paths):
     return benches
 
 
-def source(bench, status, extracted):
+def source(bench, status, extracted, rest=""):
     if bench in SOURCES:
         return SOURCES[bench]
     netlist = "schematic" if "schematic" in status else "extracted"
     if bench in ALONE:
         return f"transistors, {ALONE[bench]} alone, {netlist}"
-    text = f"transistors, {extracted} extracted, rest {netlist}" if extracted else f"transistors, {netlist}"
+    rest = rest or f"rest {netlist}"
+    text = f"transistors, {extracted} extracted, {rest}" if extracted else f"transistors, {netlist}"
     if bench in COSIMULATED:
         text += f", {COSIMULATED[bench]}"
     return text
@@ -68,6 +69,8 @@ def main(argv=None):
     parser.add_argument("table", help="the run's spec/table.md")
     parser.add_argument("specification", nargs="+", help="TOML files that hold the rows")
     parser.add_argument("--extracted", default="", help="drawn blocks whose extracted netlists the benches ran")
+    parser.add_argument("--rest", default="", help="what the runs simulate besides those blocks, "
+                                                   "in place of the netlist that signoff names")
     arguments = parser.parse_args(argv)
     try:
         rows = read_table(arguments.table)
@@ -81,7 +84,7 @@ def main(argv=None):
             unit = f" {row['Unit']}" if row["Unit"] else ""
             lines += [f"   * - {name}", f"     - {row['Row']}", f"     - {row['Limit']}{unit}",
                       f"     - {row['Worst']}{unit}", f"     - {row['Where']}", f"     - {row['Status']}",
-                      f"     - {source(bench, row['Status'], arguments.extracted)}"]
+                      f"     - {source(bench, row['Status'], arguments.extracted, arguments.rest)}"]
     except InputError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -5,11 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+from bench_files import InputError, read_lines
+
 DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
-
-
-class ViewError(Exception):
-    pass
 
 
 def progress(message):
@@ -17,10 +15,7 @@ def progress(message):
 
 
 def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise ViewError(f"can't read {path} ({error.strerror})") from None
+    return "".join(read_lines(path))
 
 
 def lef_pins(path, macro):
@@ -28,7 +23,7 @@ def lef_pins(path, macro):
     body = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$",
                      text, flags=re.MULTILINE | re.DOTALL)
     if not body:
-        raise ViewError(f"{path} has no complete MACRO {macro}")
+        raise InputError(f"{path} has no complete MACRO {macro}")
 
     # Read each pin's direction and use
     pins = []
@@ -36,22 +31,22 @@ def lef_pins(path, macro):
                         flags=re.MULTILINE | re.DOTALL)
     for name, pin, end in blocks:
         if end != name:
-            raise ViewError(f"{path}: PIN {name} ends as {end}")
+            raise InputError(f"{path}: PIN {name} ends as {end}")
         direction = re.search(r"^\s*DIRECTION\s+(\w+)\s*;", pin, flags=re.MULTILINE)
         if not direction or direction.group(1) not in DIRECTIONS:
-            raise ViewError(f"{path}: PIN {name} has no INPUT, OUTPUT or INOUT direction")
+            raise InputError(f"{path}: PIN {name} has no INPUT, OUTPUT or INOUT direction")
         if not re.search(r"^\s*PORT\s*$", pin, flags=re.MULTILINE):
-            raise ViewError(f"{path}: PIN {name} has no PORT shape")
+            raise InputError(f"{path}: PIN {name} has no PORT shape")
         use = re.search(r"^\s*USE\s+(\w+)\s*;", pin, flags=re.MULTILINE)
         pins.append((name, DIRECTIONS[direction.group(1)], use.group(1) if use else "SIGNAL"))
     if not pins:
-        raise ViewError(f"{path}: MACRO {macro} has no pins")
+        raise InputError(f"{path}: MACRO {macro} has no pins")
     names = [name for name, _, _ in pins]
     if len(set(names)) != len(names):
-        raise ViewError(f"{path}: MACRO {macro} lists a pin twice")
+        raise InputError(f"{path}: MACRO {macro} lists a pin twice")
     declared = len(re.findall(r"^\s*PIN\s", body.group(1), flags=re.MULTILINE))
     if declared != len(pins):
-        raise ViewError(f"{path}: {declared - len(pins)} of the {declared} pins could not be read")
+        raise InputError(f"{path}: {declared - len(pins)} of the {declared} pins could not be read")
     return pins
 
 
@@ -66,7 +61,7 @@ def spice_ports(path, subcircuit):
                     break
                 ports += follow[1:].split()
             return ports
-    raise ViewError(f"{path} has no .subckt {subcircuit}")
+    raise InputError(f"{path} has no .subckt {subcircuit}")
 
 
 def verilog(macro, pins, source):
@@ -84,7 +79,7 @@ def compare(pins, ports, lef, spice):
     missing = [port for port in ports if port not in lef_names]
     extra = sorted(lef_names - set(ports))
     if missing or extra:
-        raise ViewError(f"{lef} and {spice} differ: missing from the LEF {missing or 'none'}, "
+        raise InputError(f"{lef} and {spice} differ: missing from the LEF {missing or 'none'}, "
                         f"not in the SPICE top {extra or 'none'}")
 
 
@@ -100,7 +95,7 @@ def main(argv=None):
         pins = lef_pins(arguments.lef, arguments.macro)
         ports = spice_ports(arguments.spice, arguments.macro)
         compare(pins, ports, arguments.lef, arguments.spice)
-    except ViewError as error:
+    except InputError as error:
         print(f"macro_views: error: {error}", file=sys.stderr)
         return 1
     progress(f"{arguments.macro}: {len(pins)} pins in the LEF match the SPICE top")

@@ -11,6 +11,8 @@ def main():
     parser = argparse.ArgumentParser(description="Results table of a sign-off run, one column per corner.")
     parser.add_argument("values", nargs="?", default="build/signoff/signalgain/spec/values.csv")
     parser.add_argument("--extracted", default="", help="drawn blocks whose extracted netlists the benches ran")
+    parser.add_argument("--rest", default="", help="what the runs simulate besides those blocks, "
+                                                   "in place of the netlist that signoff names")
     parser.add_argument("--source", action="append", default=[], metavar="PREFIX=TEXT",
                         help="source of the rows whose names start with PREFIX")
     arguments = parser.parse_args()
@@ -42,7 +44,7 @@ def main():
                 cells.append(f"{found[0]:.4g}" if found else "")
         source = ", ".join(sorted(sources[name]))
         if arguments.extracted:
-            source = f"{arguments.extracted} extracted, rest {source}"
+            source = f"{arguments.extracted} extracted, {arguments.rest or 'rest ' + source}"
         for prefix, text in own_sources:
             if name.startswith(prefix):
                 source = text

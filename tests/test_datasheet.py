@@ -27,6 +27,17 @@ def test_rows_with_their_sources():
     assert lines[lines.index("   * - agc_trip_high") + 6] == "     - transistors, agc_det alone, schematic"
 
 
+def test_rest_replaces_the_netlist():
+    result, _ = table(TABLE, ROWS, "--extracted", "every analog block", "--rest", "top-level wiring typed")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[lines.index("   * - gain_max") + 6] == \
+        "     - transistors, every analog block extracted, top-level wiring typed"
+    assert lines[lines.index("   * - agc_attack") + 6] == \
+        "     - transistors, every analog block extracted, top-level wiring typed, controller in Icarus"
+    assert lines[lines.index("   * - agc_trip_high") + 6] == "     - transistors, agc_det alone, schematic"
+
+
 def test_unknown_row_fails(tmp_path):
     rows = tmp_path / "rows.toml"
     rows.write_text(ROWS.read_text().replace('about = "Model gain error', 'about = "Other error'))

@@ -2,6 +2,8 @@
 
 import re
 
+import pytest
+
 from script_run import ROOT, run_script
 
 CASES = ROOT / "tests" / "cases"
@@ -30,22 +32,15 @@ def test_port_missing_from_lef():
     assert "missing from the LEF ['Z']" in result.stderr
 
 
-def test_pin_without_direction():
-    result = run(CASES / "macro_no_direction.lef", CASES / "macro_small.spice", "small")
+@pytest.mark.parametrize("lef, message", [
+    ("macro_no_direction.lef", "PIN A has no INPUT, OUTPUT or INOUT direction"),
+    ("macro_unclosed.lef", "no complete MACRO small"),
+    ("macro_absent.lef", "can't read"),
+])
+def test_bad_lef_fails(lef, message):
+    result = run(CASES / lef, CASES / "macro_small.spice", "small")
     assert result.returncode == 1
-    assert "PIN A has no INPUT, OUTPUT or INOUT direction" in result.stderr
-
-
-def test_unclosed_macro():
-    result = run(CASES / "macro_unclosed.lef", CASES / "macro_small.spice", "small")
-    assert result.returncode == 1
-    assert "no complete MACRO small" in result.stderr
-
-
-def test_missing_lef():
-    result = run(CASES / "macro_absent.lef", CASES / "macro_small.spice", "small")
-    assert result.returncode == 1
-    assert "can't read" in result.stderr
+    assert message in result.stderr
 
 
 def test_built_views_match_spice_top():

@@ -27,7 +27,8 @@ least margin and gave every noise group.
 The same cause returned when ``bias_gen`` and ``dcoc`` were drawn. The
 ``headroom`` bench named the mirror and the offset OTA by their schematic
 devices (``xmref``, ``xm1`` and so on), so its script stopped with "the role
-mirror names no device" in a ``signoff sim`` run of the bench at tt_027C_1v80,
+mirror names no device" in a ``signoff sim`` run of the bench at tt_027C_1v80
+on 2026-12-24, with both blocks extracted,
 and the ``noise`` bench's five groups named the OTA's resistors by schematic
 names that the extracted netlist does not have.
 
@@ -37,4 +38,5 @@ across it, which is how an idle switch or an inverter's conducting half reads,
 and an off switch or clamp reads hundreds of millivolts of margin, so neither
 can set the figure. The test of the real two-point table still finds the OTA's
 input device at 83.36 mV with these roles. The OTA's resistors are summed as one
-group, ``rdcoc``, which read 0.513 nV/rtHz at tt_027C_1v80 in the same run.
+group, ``rdcoc``, which read 0.513 nV/rtHz at tt_027C_1v80 in a ``noise`` run of the
+same day, extracted.

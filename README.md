@@ -21,7 +21,7 @@ The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
 
-Every analog block is drawn, and every transistor bench below simulates its extracted layout (Magic, capacitance only). In these benches each block's parallel fingers are merged into multi-finger devices with their summed junctions (`scripts/merge_fingers.py`), which moved the `ac` figures at tt_027C_1v80 by under 0.15 % against the unmerged extraction in `signoff sim` runs of 2026-12-24 and halved the run time. The top level is the schematic with the capacitance that the extracted analog top puts on each of its nets typed in (section Layout), and the loop and power benches run the logic as its synthesised netlists. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run of 2026-12-24, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid`, `agc_dc` and `settle` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "every analog block"`, with `--source` naming the rows that come from other sources, with the Source column reworded to say what each run simulates. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
+Every analog block is drawn, and every transistor bench below simulates its extracted layout (Magic, capacitance only). In these benches each block's parallel fingers are merged into multi-finger devices with their summed junctions (`scripts/merge_fingers.py`), which moved the `ac` figures at tt_027C_1v80 by under 0.15 % against the unmerged extraction in `signoff sim` runs of 2026-12-24 and halved the run time. The top level is the schematic with the capacitance that the extracted analog top puts on each of its nets typed in (section Layout), and the loop and power benches run the logic as its synthesised netlists. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run of 2026-12-24, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid`, `agc_dc` and `settle` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "every analog block" --rest "top-level wiring typed"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
@@ -35,14 +35,14 @@ Every analog block is drawn, and every transistor bench below simulates its extr
 | noise | nV/rtHz | 3.316 | 3.93 | 2.614 | 2.663 | every analog block extracted, top-level wiring typed |
 | offset | mV | -3.513 to 3.261 |  |  |  | every analog block extracted, top-level wiring typed |
 | highpass | kHz | 23.86 | 20.7 | 23.77 | 28.19 | every analog block extracted, top-level wiring typed |
-| settle | mV | 0.8915 | 1.031 | 13.63 | 1.149 | every analog block extracted, top-level wiring typed, logic as netlists |
+| settle | mV | 0.8915 | 1.031 | 13.63 | 1.149 | every analog block extracted, top-level wiring typed |
 | loop_margin | deg | 89.88 | 89.91 | 89.88 | 89.89 | every analog block extracted, top-level wiring typed |
 | loop_margin_fast | deg | 82.97 | 82.4 | 83.02 | 83.43 | every analog block extracted, top-level wiring typed |
 | cmfb_margin | deg | 63.68 | 68.99 | 66.87 | 59.05 | every analog block extracted, top-level wiring typed |
-| function_typical | dB | 25.17 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
-| function_corners | dB | 25.17 | 26.58 | 28.31 | 23.73 | every analog block extracted, top-level wiring typed, logic as netlists |
-| power_active | mW | 4.576 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
-| power_down | uA | 0.1477 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
+| function_typical | dB | 25.17 |  |  |  | every analog block extracted, top-level wiring typed |
+| function_corners | dB | 25.17 | 26.58 | 28.31 | 23.73 | every analog block extracted, top-level wiring typed |
+| power_active | mW | 4.576 |  |  |  | every analog block extracted, top-level wiring typed |
+| power_down | uA | 0.1477 |  |  |  | every analog block extracted, top-level wiring typed |
 | model_high | dB | 0.4939 | 0.5827 | 0.599 | 0.5035 | model against the transistors |
 | model_low | dB | 0.9422 | 0.9629 | 0.8221 | 0.8233 | model against the transistors |
 | logic_bench |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
@@ -52,18 +52,18 @@ Every analog block is drawn, and every transistor bench below simulates its extr
 | logic_hold_slow | ns | 0.6282 |  |  |  | routed layout, OpenROAD |
 | logic_setup_fast | ns | 59.21 |  |  |  | routed layout, OpenROAD |
 | logic_hold_fast | ns | 0.1563 |  |  |  | routed layout, OpenROAD |
-| wake_final | mV | 0.1399 | 0.5353 | -0.2951 | 0.1171 | every analog block extracted, top-level wiring typed, logic as netlists |
+| wake_final | mV | 0.1399 | 0.5353 | -0.2951 | 0.1171 | every analog block extracted, top-level wiring typed |
 | noise_load_counted | nV/rtHz | 0.7787 | 0.8767 | 0.572 | 0.6601 | every analog block extracted, top-level wiring typed |
-| release | us | 1.638 | 1.638 | 1.638 | 1.637 | every analog block extracted, top-level wiring typed, logic as netlists |
+| release | us | 1.638 | 1.638 | 1.638 | 1.637 | every analog block extracted, top-level wiring typed |
 | gain_max_hot_low | dB | 24.28 | 26.67 | 26.67 | 21.79 | every analog block extracted, top-level wiring typed |
 | headroom | mV | 189.2 | 83.36 | 122.1 | 92.95 | every analog block extracted, top-level wiring typed |
 | gain_cm_max | dB | 25.22 | 26.6 | 28.37 | 23.83 | every analog block extracted, top-level wiring typed |
 | gain_cm_min | dB | -31.55 | -22.23 | -42.59 | -45.48 | every analog block extracted, top-level wiring typed |
-| agc_level_weak | dB | -0.848 | -0.553 | -0.771 | -0.527 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_level_strong | dB | -0.643 | 0.682 | -0.291 | 0.115 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_attack | us | 4.9 | 3.3 | 6.2 | 5.8 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_decay | us | 8.8 | 7.6 | 10 | 7.2 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_ripple | dB | 0.013 | 0.013 | 0.72 | 0.012 | every analog block extracted, top-level wiring typed, logic as netlists |
+| agc_level_weak | dB | -0.848 | -0.553 | -0.771 | -0.527 | every analog block extracted, top-level wiring typed |
+| agc_level_strong | dB | -0.643 | 0.682 | -0.291 | 0.115 | every analog block extracted, top-level wiring typed |
+| agc_attack | us | 4.9 | 3.3 | 6.2 | 5.8 | every analog block extracted, top-level wiring typed |
+| agc_decay | us | 8.8 | 7.6 | 10 | 7.2 | every analog block extracted, top-level wiring typed |
+| agc_ripple | dB | 0.013 | 0.013 | 0.72 | 0.012 | every analog block extracted, top-level wiring typed |
 | agc_code_gain_max | dB | 25.27 | 26.66 | 28.46 | 23.88 | every analog block extracted, top-level wiring typed |
 | agc_code_gain_min | dB | -66.86 | -34.74 | -60.41 | -70.35 | every analog block extracted, top-level wiring typed |
 | agc_step | dB | 0.7112 | 0.5477 | 0.8242 | 0.9577 | every analog block extracted, top-level wiring typed |
@@ -73,12 +73,12 @@ Every analog block is drawn, and every transistor bench below simulates its extr
 | agc_trip_high_mismatch | dB | -0.09372 to 0.1663 |  |  |  | agc_det alone, extracted |
 | agc_trip_low_mismatch | dB | -0.3036 to 0.2364 |  |  |  | agc_det alone, extracted |
 | hd3_mid | dBc | -32.8 | -34.24 | -29.44 | -31.55 | every analog block extracted, top-level wiring typed |
-| power_loop | mW | 4.763 |  |  |  | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_dc | mV | 75.35 | 91.41 | -135 | -104.1 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_tone_low_level | dB | -0.068 | 0.267 | 0.345 | 0.084 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_tone_low_ripple | dB | 0.001 | 0.004 | 0.002 | 0.002 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_tone_high_level | dB | -0.221 | 0.118 | 0.81 | -0.072 | every analog block extracted, top-level wiring typed, logic as netlists |
-| agc_tone_high_ripple | dB | 0.042 | 0.048 | 0.042 | 0.045 | every analog block extracted, top-level wiring typed, logic as netlists |
+| power_loop | mW | 4.763 |  |  |  | every analog block extracted, top-level wiring typed |
+| agc_dc | mV | 75.35 | 91.41 | -135 | -104.1 | every analog block extracted, top-level wiring typed |
+| agc_tone_low_level | dB | -0.068 | 0.267 | 0.345 | 0.084 | every analog block extracted, top-level wiring typed |
+| agc_tone_low_ripple | dB | 0.001 | 0.004 | 0.002 | 0.002 | every analog block extracted, top-level wiring typed |
+| agc_tone_high_level | dB | -0.221 | 0.118 | 0.81 | -0.072 | every analog block extracted, top-level wiring typed |
+| agc_tone_high_ripple | dB | 0.042 | 0.048 | 0.042 | 0.045 | every analog block extracted, top-level wiring typed |
 | dac_monotonic | mV | 2.85 | 2.53 | 2.558 | 3.16 | gain_dac alone, extracted |
 | dac_code0 | V | 0.4819 | 0.4824 | 0.4817 | 0.4813 | gain_dac alone, extracted |
 | dac_code255 | V | 1.215 | 1.215 | 1.215 | 1.215 | gain_dac alone, extracted |
