@@ -115,3 +115,19 @@ moved by at most 0.3 uV, the final value by under 0.01 uV, the release by
 which runs both logic blocks as transistors, gave the same count sequence and
 release at half its step (2.5 ns, tt_027C_1v80, VCTRL and loop mode).
 
+
+With every block extracted
+--------------------------
+
+Once every analog block was simulated as its extracted layout, with its
+fingers merged, two benches were run again at half their step
+(``signoff sim --at maxstep=1n`` of 2026-12-24) and compared with the
+clean-clone CI run of the same circuit at 2 ns. The ``agc`` bench at
+tt_027C_1v80 gave 523 edges, of which 4 differ, in one window from 9.25 us
+where the code was 96 at S/2 and 95 at S. Its attack (4.9 us) and decay
+(8.8 us) were the same, the levels moved by 0.004 and 0.007 dB, the ripple
+from 0.013 to 0.008 dB and the DC from 75.35 to 75.4 mV. The ``wake`` bench at
+ss_n40C_1v62, the corner where ``settle`` misses, gave the same count
+sequence, the release to 0.01 ns, ``settle_mv`` 13.634 and 13.639 mV and the
+final value to 0.2 uV. The ``agc_tone`` and ``power`` benches and the other
+corners were not run again at half the step with the extracted blocks.
