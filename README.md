@@ -23,6 +23,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for i
 
 Every analog block is drawn, and every transistor bench below simulates its extracted layout (Magic, capacitance only). In these benches each block's parallel fingers are merged into multi-finger devices with their summed junctions (`scripts/merge_fingers.py`), which moved the `ac` figures at tt_027C_1v80 by under 0.15 % against the unmerged extraction in `signoff sim` runs of 2026-12-24 and halved the run time. The top level is the schematic with the capacitance that the extracted analog top puts on each of its nets typed in (section Layout), and the loop and power benches run the logic as its synthesised netlists. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run of 2026-12-24, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid`, `agc_dc` and `settle` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "every analog block" --rest "top-level wiring typed"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
+Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `post_amp` were drawn, drawing the other blocks moved the first mode's rows as follows (the four sign-off corners, both runs' `values.csv`). The bandwidth fell from 295 to 445 MHz to 255 to 383 MHz, the high-pass corner from 22.0 to 30.1 kHz to 20.7 to 28.2 kHz, and the common-mode margin from 68 to 76 degrees to 59 to 69 degrees. The settling error after wake-up rose from 0.07 to 0.63 mV to 0.89 to 1.15 mV, and to 13.6 mV at ss_n40C_1v62, where `settle` is now missed and listed in `signoff/pending`. Every other row of the first mode stays within its limit.
+
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
 | gain_max | dB | 25.27 | 26.67 | 28.46 | 23.88 | every analog block extracted, top-level wiring typed |
@@ -272,7 +274,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 30 minutes of wall time on 8 cores and 150 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. `make test` draws every block and the macro (the logic's flow takes about 2 minutes of it), and `make signoff` runs the blocks' and the analog top's configurations one after another, two cores each, beside the whole circuit's. The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 21 min 42 s, and `make test` took 1276 s of wall time and 97.3 CPU minutes (5695 s user and 142 s system, as `.ci/run` prints). The whole `.ci/run` took 97.7 CPU minutes. The first clean-clone run with every block drawn, on the unmerged extractions, took 37 min 6 s and 215 CPU minutes: each extracted finger was a device of its own, and an `agc` corner took 800 to 900 s of wall time. Merging the fingers brought the circuit back to about the devices of its schematic. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the three rows that `signoff/pending` lists failing, and the tables above come from that run.
+`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 30 minutes of wall time on 8 cores and 150 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. `make test` draws every block and the macro (the logic's flow takes about 2 minutes of it), and `make signoff` runs the blocks' and the analog top's configurations one after another, two cores each, beside the whole circuit's. The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 25 min 53 s, and `make test` took 1527 s of wall time and 118.5 CPU minutes (6949 s user and 159 s system, as `.ci/run` prints). The whole `.ci/run` took 118.9 CPU minutes. An earlier clean-clone run of the same circuits, before the last changes to the table scripts and the notes, passed in 21 min 42 s and 97.7 CPU minutes; in both the longest single run was the `power` bench in loop mode at the end. The first clean-clone run with every block drawn, on the unmerged extractions, took 37 min 6 s and 215 CPU minutes: each extracted finger was a device of its own, and an `agc` corner took 800 to 900 s of wall time. Merging the fingers brought the circuit back to about the devices of its schematic. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the three rows that `signoff/pending` lists failing, and the tables above come from that run.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
