@@ -97,6 +97,8 @@ Operating conditions
      - 2 pF per side
    * - Input common mode
      - 0.85 to 0.95 V for the gain limits, see below
+   * - Input offset
+     - up to 15 mV differential, the offset that the benches apply
    * - Output common mode
      - 0.36 V (ss, 85 C, 1.62 V), 0.62 V (tt, 27 C, 1.8 V) to 0.88 V (ff, -40 C,
        1.98 V)
