@@ -41,8 +41,8 @@ XM1 X1 AP CS CS sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=12 ad=17.4 as=20.3 pd=1
 XM2 X2 AN CS CS sky130_fd_pr__pfet_01v8_lvt W=120 L=2 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 240 um2 for 1 mV offset sigma, weak inversion
 XM3 X1 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ long, low gm against the input pair
 XM4 X2 GL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ long, low gm against the input pair
-XRL1 X1 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
-XRL2 X2 GL VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 Mohm, sets the first stage common mode
+XRL1 X1 GL VSS sky130_fd_pr__res_high_po w=0.35 l=250.5 $ 250 kohm, GL pole near 4 MHz, far above both loops' crossovers
+XRL2 X2 GL VSS sky130_fd_pr__res_high_po w=0.35 l=250.5 $ 250 kohm, GL pole near 4 MHz, far above both loops' crossovers
 
 * output stage
 XM5 GP X1 VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 40 uA, 4x mirror of the load

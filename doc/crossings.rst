@@ -112,18 +112,6 @@ Figures
      - 3.93
      - 4.10
      - 2.51
-   * - Offset loop margin, released and fast (deg)
-     - 89.9, 82.5
-     - 89.9, 82.5
-     - 89.9, 83.5
-     - 89.9, 82.3
-     - 89.9, 84.6
-   * - Common-mode loop margin (deg)
-     - 69.8
-     - 71.5
-     - 71.3
-     - 73.1
-     - 71.0
    * - Least saturation margin (mV)
      - 142
      - 127
@@ -136,30 +124,13 @@ Figures
      - 0.57
      - 0.47
      - 0.77
-   * - Settling error 2 us after EN (mV)
-     - 0.04
-     - 0.05
-     - 0.03
-     - 0.01
-     - 0.72
-   * - Release after EN (us)
-     - 1.638
-     - 1.638
-     - 1.638
-     - 1.638
-     - 1.638
-   * - Gain at 10 MHz after wake-up (dB)
-     - 25.1
-     - 24.7
-     - 21.9
-     - 23.0
-     - 26.9
 
 Every row of the specification and every project row that these benches
 measure was met at every crossing, so no crossing is kept as a new row beyond
 the fast, hot, low-supply case (``gain_max_hot_low``), which stands in the
-sign-off configuration at every corner. The sequence logged by the ``wake``
-bench was 0 0 0 0 1 2 ... 15 15 at every crossing.
+sign-off configuration at every corner. The ``stability`` and ``wake``
+figures of that run, made before the offset loop was drawn, are replaced by
+the section below.
 
 The offset and power rows were not run at the crossings. The offset row is a
 mismatch run at the typical corner, and the specification gives power at the
@@ -170,6 +141,72 @@ magnitude of vds and before the noise bench grouped resistors by instance
 path, failed both benches at every crossing on the extracted post-amplifier,
 whose devices name drain and source in either order. Both scripts were mended
 and the run above repeated.
+
+Offset loop and wake-up with every block extracted
+--------------------------------------------------
+
+The ``stability`` and ``wake`` benches were run again on 2026-12-24 with
+every analog block extracted and the first stage's common-mode resistors at
+250 kohm, with ``signoff sim benches/crossings.toml wake stability`` at the
+seven crossings. Each ``wake`` run was repeated at 1.98 V, the supply of the
+project row ``settle_cold_high_supply``, which holds the wake from a long
+power-down at slow devices with high passives, -40 C and 1.98 V, a case that
+none of these crossings holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset loop margin, released and fast (deg)
+     - Common-mode loop margin (deg)
+     - Settling error 2 us after EN (mV)
+     - Settling error at 1.98 V (mV)
+     - Release after EN (us)
+   * - ss_n40C_1v98_low
+     - 89.9, 82.0
+     - 86.6
+     - 0.27
+     - 0.27
+     - 1.638
+   * - ss_n40C_1v62_low
+     - 89.9, 82.0
+     - 87.7
+     - 0.20
+     - 0.27
+     - 1.638
+   * - ff_085C_1v62_low
+     - 90.0, 83.1
+     - 86.4
+     - 0.09
+     - 0.14
+     - 1.638
+   * - ss_085C_1v62_low
+     - 89.9, 81.7
+     - 87.6
+     - 0.05
+     - 0.11
+     - 1.638
+   * - ff_n40C_1v98_high
+     - 89.9, 84.3
+     - 88.9
+     - 0.31
+     - 0.31
+     - 1.637
+   * - ff_085C_1v62_high
+     - 90.0, 83.7
+     - 91.0
+     - 0.24
+     - 0.25
+     - 1.638
+   * - ff_085C_1v98_high
+     - 89.9, 84.0
+     - 88.6
+     - 0.25
+     - 0.25
+     - 1.638
+
+The sequence logged by the ``wake`` bench was 0 0 0 0 1 2 ... 15 15 in every
+run.
 
 Gain loop blocks
 ----------------

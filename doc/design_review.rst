@@ -7,7 +7,7 @@ and a review of the first whole circuit, which simulated it, added C1 to C5.
 A review of the signed-off circuit added C6 and C7, and a review of the gain
 loop's plan, by hand calculation, added A1 to A5, and a review of the landed
 gain loop, which simulated it at further corners and inputs, added C8 to C13.
-The layout findings L1 to L5 came from simulating every block and the analog
+The layout findings L1 to L6 came from simulating every block and the analog
 top as extracted layout.
 Each finding below is kept with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. The covering runs are the
@@ -329,10 +329,8 @@ note.
      - The GL tracks run beside VSS and between X1 and X2, and the CM track
        between GP and GN. A first fix with capacitors across the first
        stage's common-mode resistors made the fast settle ring (``settle``
-       44 to 81 mV) and was removed. ``settle`` is still missed at
-       ss_n40C_1v62 (13.6 mV) after three recorded attempts and stands in
-       ``signoff/pending`` (note on the common-mode loop margin on the
-       extracted offset OTA).
+       44 to 81 mV) and was removed (note on the common-mode loop margin on
+       the extracted offset OTA). L6 lowered those resistors.
      - Rows ``cmfb_margin`` of bench ``stability`` and ``settle`` and
        ``wake_final`` of bench ``wake``, with ``dcoc`` extracted
    * - L2
@@ -380,3 +378,9 @@ note.
        both sides.
      - The extracted top, and rows ``top_bandwidth`` and ``top_hd3`` of
        ``signoff/signalgain_analog.toml``
+   * - L6
+     - At slow devices and -40 C, GL lagged X1 and X2 after a wake and the
+       fast settle rang (13.6 mV, 6.1 mV at 1.98 V).
+     - high
+     - XRL1 and XRL2 are 250 kohm.
+     - Rows ``settle`` and ``settle_cold_high_supply``

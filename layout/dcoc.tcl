@@ -282,12 +282,11 @@ foreach {name l ends_of} {XRFP 7.9 {FP AP} XRFN 7.9 {FN AN} XRDC 39.4 {CT1 CT2} 
     set x [expr {$x + 1.27}]
 }
 
-# Draw each snake's 20 segments at 50.18 um, because the kit extracts a snake
-# 1.69 um short of their sum. Keep them on the 10 nm grid, since a snake off it
-# extracted 2 um long.
-set snake_l 50.18
+# Draw each snake as 20 segments 1.69 um longer in sum than its schematic length,
+# because the kit extracts a snake that much short. Keep the segments on the 10 nm
+# grid, since a snake off it extracted 2 um long.
 set x [expr {$x + 2.5 + 8.06 - 1.27}]
-foreach {name ends_of} {XRL1 {X1 GL} XRL2 {X2 GL} XRSP {GP CM} XRSN {GN CM}} {
+foreach {name snake_l ends_of} {XRL1 12.61 {X1 GL} XRL2 12.61 {X2 GL} XRSP 50.18 {GP CM} XRSN 50.18 {GN CM}} {
     lappend segments [list $name snake $snake_l $x]
     lappend chains [list $ends_of $name]
     set x [expr {$x + 17.04}]

@@ -55,10 +55,10 @@ bench read 59.0 to 69.0 degrees of common-mode margin, 82.4 to 83.4 degrees in
 fast settle and 89.9 degrees in the slow loop, over the four corners with
 every block extracted (``signoff sim`` of 2026-12-24).
 
-Open
-----
+Settling at ss_n40C_1v62
+------------------------
 
-The ``settle`` row is still missed at ss_n40C_1v62. Three attempts are
+The ``settle`` row was then missed at ss_n40C_1v62. Three attempts are
 recorded, each a ``signoff sim signoff/signalgain.toml wake`` run at the four
 corners of 2026-12-24 with every block extracted:
 
@@ -72,15 +72,16 @@ corners of 2026-12-24 with every block extracted:
    out, not with its coupling to X1 and X2 balanced. With the bridge left out
    the output was 2.2 mV off at release, at 0.4 pF each 17 mV, and at 0.8 pF
    each 0.4 mV.
-2. The routing above without the bridge, which is the block as it stands:
-   ``settle`` reads 0.89 to 13.6 mV and misses only at ss_n40C_1v62, and
-   ``wake_final`` is met at every corner.
+2. The routing above without the bridge, which is the routing as it stands,
+   with the 1 Mohm resistors: ``settle`` read 0.89 to 13.6 mV and missed only
+   at ss_n40C_1v62, and ``wake_final`` was met at every corner.
 3. The switch row's tracks stacked so that AP and AN lie only beside GN and GP
    and the bus's supply columns between the switch controls and AP: 17.6 mV at
    ss_n40C_1v62, and with GL beside GN the common-mode margin fell to 41.1
    degrees at ff_n40C_1v98.
 
-At ss_n40C_1v62 the output still rings at about 1.3 MHz through the fast
-settle and is 19 mV off at release, and the slow loop takes the rest away by
-30 us. The 0.8 pF bridge, which settled the scratch run at tt_027C_1v80, needs
-room in the layout beside the sense capacitors and is the next step.
+The ringing came from the first stage's common-mode node recovering from the
+step that a wake from power-down puts on the outputs, which the wiring at GL
+only slowed. The note on settling after a long power-down at slow devices and
+-40 C gives the cause and the fix, 250 kohm common-mode resistors in the first
+stage, and the bridge capacitors tried again at the cold corners.

@@ -107,6 +107,7 @@ The sign-off plants seven faults, each a patch in `tests/faults/` applied to a c
 | offset | within 10 mV at 3 sigma |
 | highpass | at most 50 kHz |
 | settle | at most 5 mV from the final value, from 2 us after EN |
+| settle_cold_high_supply | the same at slow devices with high resistors and capacitors, -40 C and 1.98 V, waking from a long power-down |
 | loop_margin, loop_margin_fast, cmfb_margin | at least 45 degrees |
 | model_high, model_low | model gain within 1 dB of the transistors where their gain is above -10 dB, within 2 dB at or below it |
 | logic_bench, logic_reset, logic_route | no testbench failure, no unknown output after reset, no routing violation |
