@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_n40C_1v62", "ff_n40C_1v98"]
 AMPLITUDES_MVPP = np.arange(100, 801, 25)
-SOURCE = "transistors, core extracted"
+SOURCE = "transistors, every block extracted"
 
 
 class PlotError(Exception):

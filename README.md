@@ -21,9 +21,11 @@ The macro has two modes, chosen by AGC when EN rises. In VCTRL mode the VCTRL pi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for its users, with the worst figure of every row, the model's figures beside the transistors' and the main curves.
 
-Every analog block is drawn, and every transistor bench below simulates its extracted layout (Magic, capacitance only). In these benches each block's parallel fingers are merged into multi-finger devices with their summed junctions (`scripts/merge_fingers.py`), which moved the `ac` figures at tt_027C_1v80 by under 0.15 % against the unmerged extraction in `signoff sim` runs of 2026-12-24 and halved the run time. The top level is the schematic with the capacitance that the extracted analog top puts on each of its nets typed in (section Layout), and the loop and power benches run the logic as its synthesised netlists. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run of 2026-12-24, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid`, `agc_dc` and `settle` failing, each listed in `signoff/pending`. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "every analog block" --rest "top-level wiring typed"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
+Every analog block is drawn, and every transistor bench below simulates its extracted layout (Magic, capacitance only). In these benches each block's parallel fingers are merged into multi-finger devices with their summed junctions (`scripts/merge_fingers.py`), which moved the `ac` figures at tt_027C_1v80 by under 0.15 % against the unmerged extraction in `signoff sim` runs of 2026-12-24 and halved the run time. The top level is the schematic with the capacitance that the extracted analog top puts on each of its nets typed in (section Layout), and the loop and power benches run the logic as its synthesised netlists. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run of 2026-12-24, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid` and `agc_dc` failing, each listed in `signoff/pending`. The row `settle_cold_high_supply` stands in the ss_n40C_1v62 column but is run at 1.98 V. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "every analog block" --rest "top-level wiring typed"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
-Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `post_amp` were drawn, drawing the other blocks moved the first mode's rows as follows (the four sign-off corners, both runs' `values.csv`). The bandwidth fell from 295 to 445 MHz to 255 to 383 MHz, the high-pass corner from 22.0 to 30.1 kHz to 20.7 to 28.2 kHz, and the common-mode margin from 68 to 76 degrees to 59 to 69 degrees. The settling error after wake-up rose from 0.07 to 0.63 mV to 0.89 to 1.15 mV, and to 13.6 mV at ss_n40C_1v62, where `settle` is now missed and listed in `signoff/pending`. Every other row of the first mode stays within its limit.
+Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `post_amp` were drawn, drawing the other blocks moved the first mode's rows as follows (the four sign-off corners, both runs' `values.csv`). The bandwidth fell from 295 to 445 MHz to 255 to 383 MHz, the high-pass corner from 22.0 to 30.1 kHz to 20.7 to 28.2 kHz, and the common-mode margin from 68 to 76 degrees to 59 to 69 degrees. The settling error after wake-up rose from 0.07 to 0.63 mV to 0.89 to 1.15 mV, and to 13.6 mV at ss_n40C_1v62, where the extracted offset loop rang after a wake from power-down.
+
+The offset OTA's first-stage common-mode resistors are now 250 kohm instead of 1 Mohm, which keeps that stage's common mode with its outputs through the wake (note on settling after a long power-down at slow devices and -40 C). Against the clean-clone CI run recorded before this change, the settling error fell from 0.89 to 13.6 mV to 0.03 to 0.28 mV, and to 0.19 mV at slow devices with high passives, -40 C and 1.98 V, the case of the new row `settle_cold_high_supply`, where the previous circuit read 6.13 mV in a `signoff sim` run of 2026-12-24. The common-mode margin rose from 59 to 69 degrees to 85 to 92 degrees. The offset's range moved from -3.51 to 3.26 mV to -3.52 to 3.83 mV, `wake_final` from -0.30 to 0.54 mV to 0.28 to 0.67 mV, and the loop margins, the noise, the powered-down current, the model's errors, `gain_max_hot_low`, `headroom` and the loop rows only in their last digits. `agc_dc` stays missed, with 135.4 mV at worst. Every other row gave the same figure to the printed digit.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
@@ -34,19 +36,19 @@ Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `pos
 | monotonic | dB | 0 | 0 | 0 | 0 | every analog block extracted, top-level wiring typed |
 | range_stretch | dB | 68.26 | 58.42 | 85.32 | 83.55 | every analog block extracted, top-level wiring typed |
 | hd3 | dBc | -52.77 | -53.38 | -53.74 | -50.7 | every analog block extracted, top-level wiring typed |
-| noise | nV/rtHz | 3.316 | 3.93 | 2.614 | 2.663 | every analog block extracted, top-level wiring typed |
-| offset | mV | -3.513 to 3.261 |  |  |  | every analog block extracted, top-level wiring typed |
+| noise | nV/rtHz | 3.314 | 3.929 | 2.613 | 2.662 | every analog block extracted, top-level wiring typed |
+| offset | mV | -3.521 to 3.834 |  |  |  | every analog block extracted, top-level wiring typed |
 | highpass | kHz | 23.86 | 20.7 | 23.77 | 28.19 | every analog block extracted, top-level wiring typed |
-| settle | mV | 0.8915 | 1.031 | 13.63 | 1.149 | every analog block extracted, top-level wiring typed |
-| loop_margin | deg | 89.88 | 89.91 | 89.88 | 89.89 | every analog block extracted, top-level wiring typed |
-| loop_margin_fast | deg | 82.97 | 82.4 | 83.02 | 83.43 | every analog block extracted, top-level wiring typed |
-| cmfb_margin | deg | 63.68 | 68.99 | 66.87 | 59.05 | every analog block extracted, top-level wiring typed |
+| settle | mV | 0.1169 | 0.03301 | 0.2241 | 0.2802 | every analog block extracted, top-level wiring typed |
+| loop_margin | deg | 89.9 | 89.94 | 89.9 | 89.92 | every analog block extracted, top-level wiring typed |
+| loop_margin_fast | deg | 82.88 | 82.31 | 82.93 | 83.35 | every analog block extracted, top-level wiring typed |
+| cmfb_margin | deg | 88.02 | 91.56 | 91.67 | 85.21 | every analog block extracted, top-level wiring typed |
 | function_typical | dB | 25.17 |  |  |  | every analog block extracted, top-level wiring typed |
 | function_corners | dB | 25.17 | 26.58 | 28.31 | 23.73 | every analog block extracted, top-level wiring typed |
 | power_active | mW | 4.576 |  |  |  | every analog block extracted, top-level wiring typed |
-| power_down | uA | 0.1477 |  |  |  | every analog block extracted, top-level wiring typed |
-| model_high | dB | 0.4939 | 0.5827 | 0.599 | 0.5035 | model against the transistors |
-| model_low | dB | 0.9422 | 0.9629 | 0.8221 | 0.8233 | model against the transistors |
+| power_down | uA | 0.1479 |  |  |  | every analog block extracted, top-level wiring typed |
+| model_high | dB | 0.4932 | 0.5821 | 0.5985 | 0.5029 | model against the transistors |
+| model_low | dB | 0.9416 | 0.9623 | 0.8217 | 0.8225 | model against the transistors |
 | logic_bench |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_reset |  | 0 |  |  |  | RTL and synthesised netlists, Icarus |
 | logic_route |  | 0 |  |  |  | routed layout, OpenROAD |
@@ -54,20 +56,21 @@ Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `pos
 | logic_hold_slow | ns | 0.6282 |  |  |  | routed layout, OpenROAD |
 | logic_setup_fast | ns | 59.21 |  |  |  | routed layout, OpenROAD |
 | logic_hold_fast | ns | 0.1563 |  |  |  | routed layout, OpenROAD |
-| wake_final | mV | 0.1399 | 0.5353 | -0.2951 | 0.1171 | every analog block extracted, top-level wiring typed |
+| wake_final | mV | 0.3075 | 0.6676 | 0.3818 | 0.2845 | every analog block extracted, top-level wiring typed |
 | noise_load_counted | nV/rtHz | 0.7787 | 0.8767 | 0.572 | 0.6601 | every analog block extracted, top-level wiring typed |
 | release | us | 1.638 | 1.638 | 1.638 | 1.637 | every analog block extracted, top-level wiring typed |
-| gain_max_hot_low | dB | 24.28 | 26.67 | 26.67 | 21.79 | every analog block extracted, top-level wiring typed |
-| headroom | mV | 189.2 | 83.36 | 122.1 | 92.95 | every analog block extracted, top-level wiring typed |
+| settle_cold_high_supply | mV |  |  | 0.1907 |  | every analog block extracted, top-level wiring typed |
+| gain_max_hot_low | dB | 24.28 | 26.67 | 26.67 | 21.8 | every analog block extracted, top-level wiring typed |
+| headroom | mV | 189.2 | 83.36 | 122.1 | 92.96 | every analog block extracted, top-level wiring typed |
 | gain_cm_max | dB | 25.22 | 26.6 | 28.37 | 23.83 | every analog block extracted, top-level wiring typed |
 | gain_cm_min | dB | -31.55 | -22.23 | -42.59 | -45.48 | every analog block extracted, top-level wiring typed |
-| agc_level_weak | dB | -0.848 | -0.553 | -0.771 | -0.527 | every analog block extracted, top-level wiring typed |
-| agc_level_strong | dB | -0.643 | 0.682 | -0.291 | 0.115 | every analog block extracted, top-level wiring typed |
+| agc_level_weak | dB | -0.848 | -0.553 | -0.77 | -0.527 | every analog block extracted, top-level wiring typed |
+| agc_level_strong | dB | -0.643 | 0.682 | -0.29 | 0.114 | every analog block extracted, top-level wiring typed |
 | agc_attack | us | 4.9 | 3.3 | 6.2 | 5.8 | every analog block extracted, top-level wiring typed |
 | agc_decay | us | 8.8 | 7.6 | 10 | 7.2 | every analog block extracted, top-level wiring typed |
-| agc_ripple | dB | 0.013 | 0.013 | 0.72 | 0.012 | every analog block extracted, top-level wiring typed |
+| agc_ripple | dB | 0.012 | 0.013 | 0.719 | 0.011 | every analog block extracted, top-level wiring typed |
 | agc_code_gain_max | dB | 25.27 | 26.66 | 28.46 | 23.88 | every analog block extracted, top-level wiring typed |
-| agc_code_gain_min | dB | -66.86 | -34.74 | -60.41 | -70.35 | every analog block extracted, top-level wiring typed |
+| agc_code_gain_min | dB | -66.85 | -34.74 | -60.41 | -70.34 | every analog block extracted, top-level wiring typed |
 | agc_step | dB | 0.7112 | 0.5477 | 0.8242 | 0.9577 | every analog block extracted, top-level wiring typed |
 | agc_monotonic | dB | 0 | 0 | 0 | 0 | every analog block extracted, top-level wiring typed |
 | agc_trip_high | dB | 0.006272 | 0.06651 | 0.0465 | -0.03389 | agc_det alone, extracted |
@@ -76,11 +79,11 @@ Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `pos
 | agc_trip_low_mismatch | dB | -0.3036 to 0.2364 |  |  |  | agc_det alone, extracted |
 | hd3_mid | dBc | -32.8 | -34.24 | -29.44 | -31.55 | every analog block extracted, top-level wiring typed |
 | power_loop | mW | 4.763 |  |  |  | every analog block extracted, top-level wiring typed |
-| agc_dc | mV | 75.35 | 91.41 | -135 | -104.1 | every analog block extracted, top-level wiring typed |
-| agc_tone_low_level | dB | -0.068 | 0.267 | 0.345 | 0.084 | every analog block extracted, top-level wiring typed |
-| agc_tone_low_ripple | dB | 0.001 | 0.004 | 0.002 | 0.002 | every analog block extracted, top-level wiring typed |
-| agc_tone_high_level | dB | -0.221 | 0.118 | 0.81 | -0.072 | every analog block extracted, top-level wiring typed |
-| agc_tone_high_ripple | dB | 0.042 | 0.048 | 0.042 | 0.045 | every analog block extracted, top-level wiring typed |
+| agc_dc | mV | 75.77 | 91.84 | -135.4 | -103.2 | every analog block extracted, top-level wiring typed |
+| agc_tone_low_level | dB | -0.067 | 0.267 | 0.346 | 0.084 | every analog block extracted, top-level wiring typed |
+| agc_tone_low_ripple | dB | 0.001 | 0.004 | 0.002 | 0.003 | every analog block extracted, top-level wiring typed |
+| agc_tone_high_level | dB | -0.225 | 0.117 | 0.809 | -0.073 | every analog block extracted, top-level wiring typed |
+| agc_tone_high_ripple | dB | 0.043 | 0.049 | 0.047 | 0.045 | every analog block extracted, top-level wiring typed |
 | dac_monotonic | mV | 2.85 | 2.53 | 2.558 | 3.16 | gain_dac alone, extracted |
 | dac_code0 | V | 0.4819 | 0.4824 | 0.4817 | 0.4813 | gain_dac alone, extracted |
 | dac_code255 | V | 1.215 | 1.215 | 1.215 | 1.215 | gain_dac alone, extracted |
@@ -93,7 +96,7 @@ Against the clean-clone CI run of the landed loop on 2026-12-23, the search cont
 
 `signoff/pending` holds four items. `hd3_mid` is missed because at +6 dB the gain stage's steered input pair runs in weak inversion and distorts a 200 mVpp input, and three recorded attempts (the note on HD3 at mid gain in `doc/failures/`) came no closer than -34 dBc against -40 dBc. `agc_dc` is missed because every large code step on the slope of the gain curve moves its own tone period's mean, and three recorded controllers came no closer than -52 to -77 mV against 40 mV (section Loop mode, and the note on the gain loop step sized as a search). The `headroom` row misses its 50 mV at one crossing (`doc/crossings.rst`), 40.1 mV at fast devices, 85 C and 1.62 V with high resistors. The controller's 141 cells exceed the plan's budget of under 100.
 
-The sign-off plants seven faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `dac_monotonic` on the DAC alone. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short), `agc_hold_ignored` (the controller stepping the code while HOLD is high) and `agc_settle_never` (the controller's fast-settle pulse never issued) fail `logic_bench`.
+The sign-off plants eight faults, each a patch in `tests/faults/` applied to a copy of the project, and the CI run recorded below caught each one. In the circuits, `steering_standard_vt` (the steering pair drawn and simulated as the standard-threshold device) fails `gain_min`, `buffer_skips_post_amp` (the output buffer wired to the gain stage outputs at the level above the blocks) fails `model_high`, because the model built from the blocks alone still counts the lost post-amplifier, and `dac_bits_swapped` (bits 5 and 6 of the gain DAC swapped at their buffers) fails `dac_monotonic` on the DAC alone. In the layout, `steering_part_swapped` (one steering part on the wrong output) fails LVS in `signoff/vga_stage.toml`, and `dcoc_input_fingers_swapped` (one gate finger of the offset OTA's input pair driven from the other input) fails LVS in `signoff/dcoc.toml`. In the logic, `wake_seq_count_short` (the sequencer's terminal count one short), `agc_hold_ignored` (the controller stepping the code while HOLD is high) and `agc_settle_never` (the controller's fast-settle pulse never issued) fail `logic_bench`.
 
 | Row | Limit |
 |---|---|
@@ -197,7 +200,7 @@ Each block has its own configuration of kind analog, `signoff/BLOCK.toml`, with 
 | vga_stage | vga_gain, gain into the post_amp input at 0.2 V control, 1 MHz | at least 12.5 dB | 14.32 dB | 14.99 dB | 13.70 dB | clean | match | 3685 um2 (34.2 x 107.8 um) | 413 fF |
 | post_amp | post_gain, gain into the out_buffer input, 1 MHz | at least 10 dB | 12.05 dB | 12.76 dB | 11.37 dB | clean | match | 1494 um2 (35.9 x 41.7 um) | 174 fF |
 | out_buffer | buffer_bw, -3 dB bandwidth into 2 pF per side, driven by the post_amp | at least 320 MHz | 494.1 MHz | 417.9 MHz | 593.0 MHz | clean | match | 1280 um2 (42.8 x 29.9 um) | 158 fF |
-| dcoc | dcoc_gm, SENS to INJ transconductance at 10 kHz into the vga_stage outputs | at most 2.68 mS | 0.947 mS | 0.610 mS | 1.519 mS | clean | match | 61087 um2 (170.2 x 358.9 um) | 3739 fF |
+| dcoc | dcoc_gm, SENS to INJ transconductance at 10 kHz into the vga_stage outputs | at most 2.68 mS | 0.947 mS | 0.610 mS | 1.519 mS | clean | match | 61087 um2 (170.2 x 358.9 um) | 3745 fF |
 | bias_gen | bias_pmos_copy, current of the offset OTA's tail copy at PBIAS | 17 to 23 uA | 19.82 uA | 19.70 uA | 19.85 uA | clean | match | 302 um2 (15.3 x 19.8 um) | 37 fF |
 | gain_dac | dac_step, least rise between adjacent codes into the steering gates | at least 1.43 mV | 2.85 mV | 2.53 mV | 3.16 mV | clean | match | 5122 um2 (65.0 x 78.8 um) | 350 fF |
 | agc_det | det_trip_high, high trip against the nominal on the out_buffer's impedance | -0.5 to 0.5 dB | 0.006 dB | 0.067 dB | -0.014 dB | clean | match | 16704 um2 (128.0 x 130.5 um) | 712 fF |
@@ -228,9 +231,9 @@ The analog top has its own configuration, `signoff/signalgain_analog.toml`, with
 | top_bandwidth, -3 dB bandwidth at maximum gain | at least 80 MHz | 304.0 MHz | 247.6 MHz | 375.0 MHz |
 | top_hd3, HD3 at 400 mVpp differential output, 10 MHz | at most -40 dBc | -52.77 dBc | -53.31 dBc | -50.92 dBc |
 | top_agc_code_gain_max, gain at loop code 0 | at least 20 dB | 25.27 dB | 26.59 dB | 23.96 dB |
-| top_agc_code_gain_min, gain at loop code 255 | at most -20 dB | -65.45 dB | -34.81 dB | -68.79 dB |
+| top_agc_code_gain_min, gain at loop code 255 | at most -20 dB | -65.44 dB | -34.81 dB | -68.77 dB |
 
-The analog top is DRC clean and LVS matched, with an area figure of 203472 um2 and 6387 fF of extracted wiring, in the same CI run (`signoff run -j 2 signoff/signalgain_analog.toml`, extracted layout). Its code-gain rows run only codes 0 and 255 of the `agc_sweep` deck.
+The analog top is DRC clean and LVS matched, with an area figure of 203472 um2 and 6393 fF of extracted wiring, in the same CI run (`signoff run -j 2 signoff/signalgain_analog.toml`, extracted layout). Its code-gain rows run only codes 0 and 255 of the `agc_sweep` deck.
 
 The pictures were drawn from the GDS by `make plots` (`scripts/layout_plot.py`, with the kit's KLayout layer colours).
 
@@ -275,9 +278,9 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 30 minutes of wall time on 8 cores and 150 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. `make test` draws every block and the macro (the logic's flow takes about 2 minutes of it), and `make signoff` runs the blocks' and the analog top's configurations one after another, two cores each, beside the whole circuit's. The last clean-clone run, of this revision's code, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 25 min 53 s, and `make test` took 1527 s of wall time and 118.5 CPU minutes (6949 s user and 159 s system, as `.ci/run` prints). The whole `.ci/run` took 118.9 CPU minutes. An earlier clean-clone run of the same circuits, before the last changes to the table scripts and the notes, passed in 21 min 42 s and 97.7 CPU minutes; in both the longest single run was the `power` bench in loop mode at the end. The first clean-clone run with every block drawn, on the unmerged extractions, took 37 min 6 s and 215 CPU minutes: each extracted finger was a device of its own, and an `agc` corner took 800 to 900 s of wall time. Merging the fingers brought the circuit back to about the devices of its schematic. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the three rows that `signoff/pending` lists failing, and the tables above come from that run.
+`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 30 minutes of wall time on 8 cores and 150 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. `make test` draws every block and the macro (the logic's flow takes about 2 minutes of it), and `make signoff` runs the blocks' and the analog top's configurations one after another, two cores each, beside the whole circuit's. The last clean-clone run, of this revision's circuits, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 33 min 38 s, and `make test` took 1990 s of wall time and 165.8 CPU minutes (9790 s user and 155 s system, as `.ci/run` prints). The whole `.ci/run` took 166.2 CPU minutes. That is over the 30 minutes and 150 CPU minutes, because the machine ran slower that day. A clean-clone run of the previous revision, whose record was 25 min 53 s and 118.5 CPU minutes, took 38 min 12 s and 191.0 CPU minutes (`make test`) on the same machine right after, with only a minute of plotting beside it. The row `settle_cold_high_supply` adds one `wake` run of about 5.5 CPU minutes. Earlier clean-clone runs of the circuits before the offset OTA's mend passed in 25 min 53 s and 118.5 CPU minutes and in 21 min 42 s and 97.7 CPU minutes, and in those runs, as in the last, the `power` bench in loop mode ran last. The first clean-clone run with every block drawn, on the unmerged extractions, took 37 min 6 s and 215 CPU minutes: each extracted finger was a device of its own, and an `agc` corner took 800 to 900 s of wall time. Merging the fingers brought the circuit back to about the devices of its schematic. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows `hd3_mid` and `agc_dc` failing, both listed in `signoff/pending`, and the tables above come from the last run.
 
-Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at five crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
+Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at seven crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
 ## Layout of the sources
 
