@@ -127,7 +127,15 @@ tt_027C_1v80 gave 523 edges, of which 4 differ, in one window from 9.25 us
 where the code was 96 at S/2 and 95 at S. Its attack (4.9 us) and decay
 (8.8 us) were the same, the levels moved by 0.004 and 0.007 dB, the ripple
 from 0.013 to 0.008 dB and the DC from 75.35 to 75.4 mV. The ``wake`` bench at
-ss_n40C_1v62, the corner where ``settle`` misses, gave the same count
+ss_n40C_1v62, the corner where ``settle`` then missed, gave the same count
 sequence, the release to 0.01 ns, ``settle_mv`` 13.634 and 13.639 mV and the
 final value to 0.2 uV. The ``agc_tone`` and ``power`` benches and the other
 corners were not run again at half the step with the extracted blocks.
+
+With the offset OTA's first-stage common-mode resistors at 250 kohm, the
+``wake`` bench at slow devices with high passives, -40 C and 1.98 V, the case
+of the row ``settle_cold_high_supply``, was run at half its step (``signoff
+sim --at maxstep=1n`` of 2026-12-24) and compared with the clean-clone CI run
+of the same circuit. It gave the same count sequence, the release to 0.01 ns,
+``settle_mv`` 0.1907 and 0.1909 mV, the final value to 0.01 uV and the 10 MHz
+gain to 0.001 dB.
