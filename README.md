@@ -278,7 +278,7 @@ python3 -m pip install -r requirements.txt
 make typical
 ```
 
-`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 30 minutes of wall time on 8 cores and 150 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. `make test` draws every block and the macro (the logic's flow takes about 2 minutes of it), and `make signoff` runs the blocks' and the analog top's configurations one after another, two cores each, beside the whole circuit's. The clean-clone run recorded here, of this revision's circuits, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 33 min 38 s, and `make test` took 1990 s of wall time and 165.8 CPU minutes (9790 s user and 155 s system, as `.ci/run` prints). The whole `.ci/run` took 166.2 CPU minutes. That is over the 30 minutes and 150 CPU minutes, because the machine ran slower that day. A clean-clone run of the previous revision, whose record was 25 min 53 s and 118.5 CPU minutes, took 38 min 12 s and 191.0 CPU minutes (`make test`) on the same machine right after, with only a minute of plotting beside it. The row `settle_cold_high_supply` adds one `wake` run of about 5.5 CPU minutes. Earlier clean-clone runs of the circuits before the offset OTA's mend passed in 25 min 53 s and 118.5 CPU minutes and in 21 min 42 s and 97.7 CPU minutes, and in those runs, as in the one recorded here, the `power` bench in loop mode ran last. The first clean-clone run with every block drawn, on the unmerged extractions, took 37 min 6 s and 215 CPU minutes: each extracted finger was a device of its own, and an `agc` corner took 800 to 900 s of wall time. Merging the fingers brought the circuit back to about the devices of its schematic. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows `hd3_mid` and `agc_dc` failing, both listed in `signoff/pending`, and the tables above come from the run recorded here.
+`make typical` synthesises the logic, draws every block, assembles the macro and runs every bench at tt_027C_1v80 with `signoff sim`, printing each bench's figures. `make test` runs the project's own unit tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which installs the packages it uses and calls `make test`. CI is held to 30 minutes of wall time on 8 cores and 150 CPU minutes (user plus system time of `make test`), so that a 2-core machine stays within CI's two hours. `make test` draws every block and the macro (the logic's flow takes about 2 minutes of it), and `make signoff` runs the blocks' and the analog top's configurations one after another, two cores each, beside the whole circuit's. The clean-clone run recorded here, of this revision's circuits, from a clone under a path with capitals (`/tmp/CiRun/Signalgain/main`) with an empty HOME and nothing else running, passed in 33 min 38 s, and `make test` took 1990 s of wall time and 165.8 CPU minutes (9790 s user and 155 s system, as `.ci/run` prints). The whole `.ci/run` took 166.2 CPU minutes. That is over the 30 minutes and 150 CPU minutes, because the machine ran slower that day. A clean-clone run of the previous revision, whose record was 25 min 53 s and 118.5 CPU minutes, took 38 min 12 s and 191.0 CPU minutes (`make test`) on the same machine right after, with only a minute of plotting beside it. A second clean-clone run, of the revision that added only the notes and tables to those circuits, gave the same figures in 32 min 53 s, with `make test` taking 1938 s and 157.1 CPU minutes. The row `settle_cold_high_supply` adds one `wake` run of about 5.5 CPU minutes. Earlier clean-clone runs of the circuits before the offset OTA's mend passed in 25 min 53 s and 118.5 CPU minutes and in 21 min 42 s and 97.7 CPU minutes, and in those runs, as in the one recorded here, the `power` bench in loop mode ran last. The first clean-clone run with every block drawn, on the unmerged extractions, took 37 min 6 s and 215 CPU minutes: each extracted finger was a device of its own, and an `agc` corner took 800 to 900 s of wall time. Merging the fingers brought the circuit back to about the devices of its schematic. Every configuration ended in SIGNOFF PASS except `signoff/signalgain.toml`, which ended in SIGNOFF OPEN with the two rows `hd3_mid` and `agc_dc` failing, both listed in `signoff/pending`, and the tables above come from the run recorded here.
 
 Four targets are kept out of CI. `make crossings` runs the shortest bench of each block at seven crossings of the specification's ranges that the sign-off corners leave out (`doc/crossings.rst` records the results). `make records` runs the model bench at three corners and three temperatures and writes `doc/model_records.rst` with its plot. `make datasheet` draws the datasheet's curves from the last sign-off run, and `make plots` redraws the layout pictures.
 
