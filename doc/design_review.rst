@@ -380,7 +380,8 @@ note.
        ``signoff/signalgain_analog.toml``
    * - L6
      - At slow devices and -40 C, GL lagged X1 and X2 after a wake and the
-       fast settle rang (13.6 mV, 6.1 mV at 1.98 V).
+       fast settle rang (extracted, 13.6 mV in CI, 6.1 mV at 1.98 V in
+       ``signoff sim``).
      - high
      - XRL1 and XRL2 are 250 kohm.
      - Rows ``settle`` and ``settle_cold_high_supply``

@@ -138,4 +138,7 @@ of the row ``settle_cold_high_supply``, was run at half its step (``signoff
 sim --at maxstep=1n`` of 2026-12-24) and compared with the clean-clone CI run
 of the same circuit. It gave the same count sequence, the release to 0.01 ns,
 ``settle_mv`` 0.1907 and 0.1909 mV, the final value to 0.01 uV and the 10 MHz
-gain to 0.001 dB.
+gain to 0.001 dB. The ``agc`` bench at tt_027C_1v80 at half its step gave 523 edges, of which
+the same 4 differ as before the mend (code 96 at S/2 and 95 at S in one
+window), the same attack and decay, the levels within 0.008 dB, the ripple
+0.008 against 0.012 dB and the DC 75.84 against 75.77 mV.

@@ -2,16 +2,19 @@ Settling after a long power-down at slow devices and -40 C
 ==========================================================
 
 With every block extracted, the ``wake`` bench missed the ``settle`` row at
-ss_n40C_1v62 (13.6 mV against 5 mV) and read 6.13 mV at slow devices with
-high resistors and capacitors, -40 C and 1.98 V, a crossing that no sign-off
-corner holds (``signoff sim signoff/signalgain.toml wake --corner
-ss_n40C_1v62 --at vdd=1.98`` of 2026-12-24). The bench holds the supply up
-with EN low, so the 2 pF loads start near 1.6 V, as after a long power-down.
-The differential output rang at about 1.3 MHz through the fast settle and was
-still 5.7 to 14 mV off at release, and the slow loop needed tens of
-microseconds to remove the rest. The ``stability`` bench showed 83 degrees
-in fast settle, also with the 15 mV input offset applied, so the ringing was
-not a small-signal margin.
+ss_n40C_1v62 (13.6 mV against 5 mV, in the clean-clone CI run before the mend)
+and read 6.13 mV at slow devices with high resistors and capacitors, -40 C and
+1.98 V, a crossing that no sign-off corner holds (``signoff sim
+signoff/signalgain.toml wake --corner ss_n40C_1v62 --at vdd=1.98`` of
+2026-12-24). The bench holds the supply up with EN low, so the 2 pF loads
+start near 1.6 V, as after a long power-down. The differential output rang at
+about 1.3 MHz through the fast settle and was still 5.7 to 14 mV off at
+release, and the slow loop needed tens of microseconds to remove the rest. The
+``stability`` bench showed 83 degrees in fast settle, and a scratch copy of it
+with the 15 mV input offset applied 84 degrees at ss_n40C_1v62, so the ringing
+was not a small-signal margin. The node voltages below come from scratch runs
+of the first 5.5 us of the ``wake`` deck at ss_n40C_1v62, at 1.62 and 1.98 V,
+every block extracted.
 
 Cause
 -----
@@ -23,12 +26,12 @@ the first-stage outputs X1 and X2, which went to -0.45 to -0.7 V. GL, the
 first stage's common-mode node, follows X1 and X2 only through XRL1 and XRL2
 (1 Mohm each, 0.5 Mohm at GL with about 0.35 pF), so it lagged their mean by
 up to 0.28 V while they recovered. The output sinks XM5 and XM6 take their
-gates from X1 and X2 and XM3 and XM4 from GL, so the lag multiplied the
-sinks' current several times over in weak inversion at -40 C, which the
-output sources can't match. The OTA's output common mode fell from about 1.06 V to
+gates from X1 and X2 and XM3 and XM4 from GL, so the lag multiplied the sinks'
+current several times over in weak inversion at -40 C, which the output
+sources can't match. The OTA's output common mode fell from about 1.06 V to
 0.5 to 0.6 V and swung back over about a microsecond, and with it the
-injection pair's tails and transconductance, so the differential loop rang and was
-still off at release.
+injection pair's tails and transconductance, so the differential loop rang and
+was still off at release.
 
 Attempts
 --------
@@ -70,14 +73,16 @@ injection pair's changing transconductance moved the released loop by 30 to
 Fix
 ---
 
-XRL1 and XRL2 are 250 kohm each, which moves the GL pole to about 4 MHz,
-well above the fast loop's crossover near 1 MHz and the common-mode loop's
-near 0.7 MHz. GL then keeps to the mean of X1 and X2 within a few
-millivolts by 0.7 us after EN, and the output common mode has settled by
-release. The first stage's gain falls by up to four, which the OTA's gain
-carries with room to spare. 500 kohm settled as well, but left the output
-common mode still moving at release. The resistors are shorter snakes in the
-same band, so the block's outline did not change.
+XRL1 and XRL2 are 250 kohm each, which moves the GL pole to about 4 MHz (125
+kohm against about 0.35 pF, by hand), well above the fast loop's crossover
+near 1 MHz and the common-mode loop's near 0.7 MHz. In the scratch run, GL
+kept to the mean of X1 and X2 within a few millivolts by 0.7 us after EN, and
+the output common mode had settled by release. 500 kohm settled as well, but
+left the output common mode still moving at release. The first stage's gain
+falls by up to four, and the ``offset`` row's 3-sigma range moved from -3.51
+to 3.26 mV to -3.52 to 3.83 mV in the clean-clone CI runs before and after the
+mend. The resistors are shorter snakes in the same band, so the block's
+outline did not change.
 
 With every block extracted, the ``wake`` bench read 0.03 to 0.28 mV of
 settling error at the four sign-off corners, at their own supplies and at

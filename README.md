@@ -23,9 +23,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the macro for i
 
 Every analog block is drawn, and every transistor bench below simulates its extracted layout (Magic, capacitance only). In these benches each block's parallel fingers are merged into multi-finger devices with their summed junctions (`scripts/merge_fingers.py`), which moved the `ac` figures at tt_027C_1v80 by under 0.15 % against the unmerged extraction in `signoff sim` runs of 2026-12-24 and halved the run time. The top level is the schematic with the capacitance that the extracted analog top puts on each of its nets typed in (section Layout), and the loop and power benches run the logic as its synthesised netlists. The figures were made by the sign-off run `signoff run signoff/signalgain.toml` of the clean-clone CI run of 2026-12-24, on the circuits, benches and configuration of this revision, which ended in SIGNOFF OPEN with `hd3_mid` and `agc_dc` failing, each listed in `signoff/pending`. The row `settle_cold_high_supply` stands in the ss_n40C_1v62 column but is run at 1.98 V. The table was generated from that run's `build/signoff/signalgain/spec/values.csv` by `scripts/results_table.py --extracted "every analog block" --rest "top-level wiring typed"`, with `--source` naming the rows that come from other sources. The offset and `_mismatch` rows are the range of 30 mismatch samples at the typical corner (3 sigma about the mean for offset, every sample for the trip rows), and the power rows are specified at the typical corner only.
 
-Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `post_amp` were drawn, drawing the other blocks moved the first mode's rows as follows (the four sign-off corners, both runs' `values.csv`). The bandwidth fell from 295 to 445 MHz to 255 to 383 MHz, the high-pass corner from 22.0 to 30.1 kHz to 20.7 to 28.2 kHz, and the common-mode margin from 68 to 76 degrees to 59 to 69 degrees. The settling error after wake-up rose from 0.07 to 0.63 mV to 0.89 to 1.15 mV, and to 13.6 mV at ss_n40C_1v62, where the extracted offset loop rang after a wake from power-down.
+Against the clean-clone CI run of 2026-12-23, in which only `vga_stage` and `post_amp` were drawn, drawing the other blocks moved the first mode's rows as follows (the four sign-off corners, both runs' `values.csv`). The bandwidth fell from 295 to 445 MHz to 255 to 383 MHz, the high-pass corner from 22.0 to 30.1 kHz to 20.7 to 28.2 kHz, and the common-mode margin from 68 to 76 degrees to 59 to 69 degrees. The settling error after wake-up rose from 0.07 to 0.63 mV to 0.89 to 13.6 mV, before the offset OTA's mend below.
 
-The offset OTA's first-stage common-mode resistors are now 250 kohm instead of 1 Mohm, which keeps that stage's common mode with its outputs through the wake (note on settling after a long power-down at slow devices and -40 C). Against the clean-clone CI run recorded before this change, the settling error fell from 0.89 to 13.6 mV to 0.03 to 0.28 mV, and to 0.19 mV at slow devices with high passives, -40 C and 1.98 V, the case of the new row `settle_cold_high_supply`, where the previous circuit read 6.13 mV in a `signoff sim` run of 2026-12-24. The common-mode margin rose from 59 to 69 degrees to 85 to 92 degrees. The offset's range moved from -3.51 to 3.26 mV to -3.52 to 3.83 mV, `wake_final` from -0.30 to 0.54 mV to 0.28 to 0.67 mV, and the loop margins, the noise, the powered-down current, the model's errors, `gain_max_hot_low`, `headroom` and the loop rows only in their last digits. `agc_dc` stays missed, with 135.4 mV at worst. Every other row gave the same figure to the printed digit.
+The offset OTA's first-stage common-mode resistors are 250 kohm, so that stage's common mode follows its outputs through a wake from power-down (note on settling after a long power-down at slow devices and -40 C). Against the clean-clone CI run recorded before that mend, `settle` and `cmfb_margin` rose to the figures above, the offset's range moved from -3.51 to 3.26 mV to -3.52 to 3.83 mV and `wake_final` from -0.30 to 0.54 mV to 0.28 to 0.67 mV, and the loop margins, the noise, the powered-down current, the model's errors, `gain_max_hot_low`, `headroom` and the loop rows moved only in their last digits. `agc_dc` stays missed, with 135.4 mV at worst. Every other row gave the same figure to the printed digit.
 
 | Row | Unit | tt_027C_1v80 | ss_085C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 | Source |
 |---|---|---|---|---|---|---|
